@@ -1,0 +1,62 @@
+# ------------------------------------------------------------
+# Makefile: arith cells, views and sign-off
+# ------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG   := signoff/arith.toml
+CELLS    := FA_X1
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all cells extract sizing signoff check clean
+.DELETE_ON_ERROR:
+
+all: cells extract
+
+cells: $(GDS) $(LEF)
+
+extract: $(EXTRACTED)
+
+# ------------------------------------------------------------
+# Layout: one Magic process and one folder a cell
+# ------------------------------------------------------------
+define cell_rules
+build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(wildcard cells/lib/*.tcl)
+	rm -rf build/magic/$(1)
+	mkdir -p build/magic/$(1) build/gds build/lef
+	cd build/magic/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../cells/$(1)/$(1).tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s build/magic/$(1)/$(1).gds && test -s build/magic/$(1)/$(1).lef \
+	    || { echo "magic wrote no GDS or LEF for $(1)"; tail -20 build/magic/$(1)/magic.log; exit 1; }
+	cp build/magic/$(1)/$(1).gds build/gds/$(1).gds
+	cp build/magic/$(1)/$(1).lef build/lef/$(1).lef
+
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice
+	signoff extract $(CONFIG) $(1)
+	test -s $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# ------------------------------------------------------------
+# Design studies
+# ------------------------------------------------------------
+sizing:
+	python3 cells/FA_X1/sizing.py
+
+# ------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------
+signoff: all
+	signoff run $(CONFIG)
+
+check: all
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@echo "== signoff run $(CONFIG)"
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

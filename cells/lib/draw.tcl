@@ -1,0 +1,188 @@
+# ------------------------------------------------------------
+# draw.tcl: shared Magic procedures for arith row cells
+# ------------------------------------------------------------
+
+# ------------------------------------------------------------
+# Row conventions (um)
+# ------------------------------------------------------------
+set row(site)        0.46
+set row(height)      2.72
+set row(grid)        0.005
+set row(rail_met1)   0.24
+set row(rail_li1)    0.085
+set row(nwell_lo)    1.305
+set row(nwell_hi)    2.91
+set row(nwell_out)   0.19
+set row(nsdm_lo)    -0.19
+set row(nsdm_hi)     1.015
+set row(psdm_lo)     1.355
+set row(psdm_hi)     2.91
+set row(hvtp_lo)     1.25
+set row(hvtp_hi)     2.72
+set row(npc_lo)      0.975
+set row(npc_hi)      1.345
+set row(poly_top)    2.615
+set row(poly_bot)    0.105
+
+# Magic's internal unit is one manufacturing grid step.
+proc iu {um} {
+    return [expr {int(round($um / 0.005))}]
+}
+
+proc at {x1 y1 x2 y2} {
+    box [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+}
+
+# ------------------------------------------------------------
+# Painting
+# ------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Vertical bar centred on x, and horizontal bar centred on y
+proc vbar {layer x width y1 y2} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hbar {layer y width x1 x2} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Square contact of the layer's cut size centred on (x, y)
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# ------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------
+# Poly painted over diffusion becomes the generic nfet or pfet, which extracts
+# as pfet_01v8 rather than pfet_01v8_hvt. The standard-cell types are locked in
+# the kit's technology file, so the gate is erased and the locked type painted.
+proc gate {kind x1 y1 x2 y2} {
+    set type [expr {$kind eq "n" ? "scnfet" : "scpfethvt"}]
+    tech unlock $type
+    at $x1 $y1 $x2 $y2
+    erase [expr {$kind eq "n" ? "nfet" : "pfet"}]
+    paint $type
+    tech lock $type
+}
+
+# Diffusion strip from x1 to x2 between y1 and y2
+proc diffusion {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        rect ndiff $x1 $y1 $x2 $y2
+    } else {
+        rect pdiff $x1 $y1 $x2 $y2
+    }
+}
+
+# Poly column at x from y1 to y2, with gates where it crosses diffusion
+proc poly_column {x y1 y2} {
+    vbar poly $x 0.15 $y1 $y2
+}
+
+# Mark every crossing of a poly column with a diffusion band as a gate
+proc gates_on {kind x y1 y2} {
+    gate $kind [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2
+}
+
+# Diffusion contacts stacked in a column
+proc diffusion_contacts {kind x ys} {
+    set layer [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    foreach y $ys {
+        cut $layer $x $y
+    }
+}
+
+# Poly contact pad: 0.27 wide, 0.33 tall around a 0.17 licon
+proc poly_pad {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    cut polycont $x $y
+}
+
+# mcon between li1 and met1
+proc mcon {x y} {
+    cut viali $x $y
+}
+
+# ------------------------------------------------------------
+# Rails, wells and implants
+# ------------------------------------------------------------
+proc rails {width} {
+    global row
+    set h $row(height)
+    set m $row(rail_met1)
+    set l $row(rail_li1)
+    rect metal1 0 [expr {-$m}] $width $m
+    rect metal1 0 [expr {$h - $m}] $width [expr {$h + $m}]
+    rect locali 0 [expr {-$l}] $width $l
+    rect locali 0 [expr {$h - $l}] $width [expr {$h + $l}]
+
+    # mcons on the rails every site
+    for {set x 0.23} {$x < $width} {set x [expr {$x + 0.46}]} {
+        mcon $x 0
+        mcon $x $h
+    }
+}
+
+proc wells {width} {
+    global row
+    set o $row(nwell_out)
+    rect nwell [expr {-$o}] $row(nwell_lo) [expr {$width + $o}] $row(nwell_hi)
+}
+
+# Full-width implant strips in the kit's bands, written by Magic as mask hints
+proc implant_hints {width} {
+    global row
+    set w [iu $width]
+    property MASKHINTS_NSDM "0 [iu $row(nsdm_lo)] $w [iu $row(nsdm_hi)]"
+    property MASKHINTS_PSDM "0 [iu $row(psdm_lo)] $w [iu $row(psdm_hi)]"
+    property MASKHINTS_HVTP "0 [iu $row(hvtp_lo)] $w [iu $row(hvtp_hi)]"
+    property MASKHINTS_NPC  "0 [iu $row(npc_lo)] $w [iu $row(npc_hi)]"
+}
+
+proc outline {width} {
+    global row
+    property FIXED_BBOX "0 0 [iu $width] [iu $row(height)]"
+}
+
+# ------------------------------------------------------------
+# Labels and ports
+# ------------------------------------------------------------
+# port make needs exactly one label under its box. The box must lie on plain
+# metal, not on a contact, or lef write takes only the contact as the pin.
+proc pin {name layer x1 y1 x2 y2 index use direction} {
+    at $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $index
+    port use $use
+    port class $direction
+}
+
+# ------------------------------------------------------------
+# Cell start and end
+# ------------------------------------------------------------
+proc begin_cell {name} {
+    drc off
+    snap internal
+    cellname rename (UNNAMED) $name
+    load $name
+}
+
+proc end_cell {name width} {
+    global row
+    outline $width
+    implant_hints $width
+    property LEFclass    CORE
+    property LEFsite     unithd
+    property LEFsymmetry "X Y"
+    select top cell
+    save $name
+    gds write $name
+    lef write $name
+}

@@ -1,0 +1,170 @@
+Design review findings
+======================
+
+This table holds the ten findings (R1 to R10) of *Design review of the
+architecture* and names the test or run that covers each, as
+*aplint and the arith cell library — architecture*, Section 10, requires.
+At this landing the only part built is FA_X1, drawn in Magic Tcl and taken
+through the machine's ``signoff`` command (drc, abutment, lvs, pex, lef and
+original), and the status column is given for that landing.
+
+The findings, their fixes and their status are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 30 27 12 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1. Balance at every table point cannot be met
+     - High
+     - The kit's inv_1 (same device types) has a rise/fall ratio of 1.35 at
+       the table centre and 5.78 at 1.5 ns and 0.5 fF (183 ps against
+       32 ps), and one stage on a 0.42 um nfet_01v8 needs a pfet_01v8_hvt of
+       at least 5.4 um to reach 1.33 there but at most 1.9 um to stay above
+       0.75 at 0.01 ns and 157 fF (at most 3.1 um at the slow-slew point of
+       ss). No sizing passes, so every arith cell fails aplint, and inv_2
+       even shows a cell_fall of −27.6 ps at its slowest slew and lightest
+       load.
+     - Balance and skew are judged only in one region, stated once in the
+       specification file as every table point with an input slew of at
+       most 0.06 ns, at every load, where a one-stage sizing (pfet 1.26 to
+       1.5 um against nfet 0.42 um) stays within 0.77 to 1.30 at both
+       corners. Points outside the region are printed as information, and
+       a delay of zero or less inside it is a finding.
+     - aplint unit tests on a table with an out-of-region point outside the
+       window (passes) and an in-region point 1% outside it (fails), and
+       the rise_halved fault pair.
+     - Open. The aplint Liberty balance check and the rise_halved fault
+       pair are not built yet.
+   * - R2. The router's grid has almost no via nodes
+     - High
+     - The li1 tracks at x = 0.23 + 0.46 i and the met1 tracks at
+       x = 0.17 + 0.34 k coincide only every 7.82 um and met1 and met2
+       never cross inside a 2.72 um row, so FA_X1 (9.2 um) gets one mcon
+       column at x = 3.91, no via1 and almost no pin with an access point.
+       The met1 tracks also shift by 0.12 um a site under placement, so a
+       count on them does not belong to the cell.
+     - One lattice of preferred-direction tracks is used, with columns at
+       x = 0.23 + 0.46 i (li1 and met2) and rows at y = 0.17 + 0.34 j
+       (met1), and mcon and via1 may stand at every crossing. The lattice
+       maps onto itself under every flip of a cell that is a whole number
+       of sites wide.
+     - A hand count of access points on one FA_X1 pin and one kit pin, and
+       a unit test that the lattice of a flipped cell equals the mirrored
+       lattice.
+     - Open. The aplint pin access check and router are not built yet.
+   * - R3. Characterisation time is off by more than ten times
+     - High
+     - ``ngspice -b`` spends 5.5 to 7 s loading the combined models before
+       the first step and a transient of an extracted fa_1 adds about
+       0.1 s, while the eight cells need about 12,600 runs over two corners
+       (about 108 tables a corner of 49 points each, plus side states). At
+       one process a run this comes to 75,000 CPU-s, which is 157 minutes
+       on 8 cores and over 10 hours on 2 against a 60-minute CI.
+     - One ngspice process for each cell and corner (or each arc and
+       corner) loads the models once and steps through every point and side
+       state with alterparam and reset, writing the measurements of each
+       point to their own file. The CI budget table is re-based on measured
+       times for 8 and 2 cores.
+     - The characterisation issue, which measures and records model loads,
+       transients and wall time on both core counts.
+     - Open. Characterisation is not built yet.
+   * - R4. Signal pins on met1 are not judged, or are failed falsely
+     - Medium
+     - In 106 kit cells a signal pin exists only on met1 (the A pin of fa_1
+       is a met1 strap with no li1 port). The grid check reads li1 shapes
+       only, so such a pin moved 0.005 um off its row passes, while the
+       access check counts mcons on li1 and finds no access point for it.
+     - On-track and access are judged on the pin's own layer. An li1 pin
+       needs a lattice crossing where the li1 part of the kit's L1M1_PR via
+       fits inside the pin, and a met1 pin needs a crossing on a lattice row
+       where the met1 part of M1M2_PR fits inside the pin.
+     - The pin off track fault pair on an li1 pin, and a case with a met1
+       pin moved 0.005 um off its row.
+     - Open. The aplint grid check, its pin off track fault pair and the
+       met1 case are not built yet.
+   * - R5. Body pins fail the LEF against GDS check
+     - Medium
+     - The kit's LEF puts VPB on nwell and VNB on pwell, which are 64/16
+       (with 64/20) and 122/16 (label 64/59) in GDS, as Magic also writes
+       them for drawn cells. A check that looks for pins only on 67/x and
+       68/x fails VPB and VNB on FA_X1 and every kit cell and takes pwell
+       for a layer that the GDS lacks.
+     - LEF layers are mapped to GDS layer and purpose through the kit's
+       LEF/DEF layer map (``libs.tech/klayout/tech/sky130A.map``), which is
+       read at run time.
+     - A unit test on the VPB and VNB pins of FA_X1, and the kit list
+       showing no body-pin finding on inv_1.
+     - Open. The aplint LEF against GDS check and the kit list are not
+       built yet.
+   * - R6. The tap-distance model is not the flow's
+     - Medium
+     - The flow's ``tapcell -distance 14`` places taps 27.6 um apart in
+       inner rows (alternate rows offset by half) and 13.8 um apart only in
+       the first and last rows. A model with a tap every 14 um leaves a
+       13.34 um gap that CMP42_X1, RBA_X1 (up to 25.76 um each) and any
+       cell over 29 sites cannot fit, while the real worst case of a cell
+       anywhere in a 27 um gap is never judged.
+     - The check reads the distance from the platform's tapcell script,
+       models the flow's pattern and places the cell at its worst legal
+       position in the gap, then judges every diffusion against the LU.2
+       and LU.3 value of the technology file's rule text. A test compares
+       that value with the rule's grow chain (14.915 um plus half a 0.17 um
+       contact), and a cell wider than the first-row gap is reported as
+       fitting inner rows only.
+     - Unit tests with a cell just narrower and just wider than the gap,
+       and with a diffusion 0.005 um inside and outside the rule.
+     - Open. The aplint tap distance check is not built yet.
+   * - R7. The block uses cells that are drawn after it
+     - Medium
+     - rbmult uses SRBA_X1, FA_X2, HA_X1 and HA_X2, which the order of work
+       draws after the block. Built from the four central cells only, the
+       routed check passes and the locked arith:routed row must go, and
+       when HA_X1 is later listed without a place in the block, routed
+       fails with no pending row allowed and CI fails.
+     - The block is first built from the cells that are drawn (FA_X1 in
+       the conversion rows in place of the HA and FA_X2 cells, and
+       SRBA_X1P throughout). Every later cell lands in the same change as
+       its place in the block and its listing in ``signoff/arith.toml``.
+     - The signoff routed check at each of those landings.
+     - Open. The routed block rbmult is not built yet.
+   * - R8. The slow corner's index points are not the typical corner's
+     - Medium
+     - The kit's ss_100C_1v60 tables run from 0.01 to 5.0 ns and, for fa_1,
+       0.0005 to 0.341 pF, against 0.01 to 1.5 ns and 0.157 pF at the
+       typical corner. Reusing the typical grid at ss leaves two thirds of
+       the slow slew range to extrapolation.
+     - Each corner uses the kit's grid of that corner for the same drive.
+     - The Liberty of the characterisation issue, compared with the index
+       lines of the kit.
+     - Open. Characterisation and Liberty are not built yet.
+   * - R9. All-pairs abutment and routing on the kit is unbounded
+     - Medium
+     - The kit's 437 cells in every pair and all four flips make 763,876
+       pairs, and routing every pin to every pin across each takes about
+       12.8 million searches. That is minutes to hours of work for a list
+       that gates nothing.
+     - The kit list judges each cell against itself, the tap, fill and
+       decap cells and a fixed set of pairs named in the specification
+       file, on a fixed number of threads, and its time is measured and
+       budgeted. The arith library keeps all pairs (232 junctions, about
+       7,000 searches).
+     - The recorded time of the kit-list run.
+     - Open. The aplint kit-list run is not built yet.
+   * - R10. A fault command that runs the whole checker fails on a clean
+       copy
+     - Medium
+     - Every [[fault]] entry must pass on a clean copy and fail with its
+       patch. If its command runs every aplint check, any unrelated finding
+       on the clean copy (made certain by R1) fails every fault entry.
+     - Each fault's command runs only the check that it tests
+       (``aplint check --only grid`` and so on) and names the message that
+       it must print.
+     - The signoff faults check.
+     - Open. aplint, the fault patches and their [[fault]] entries are not
+       built yet.

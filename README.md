@@ -1,0 +1,35 @@
+# aplint and the arith cell library
+
+arith is a library of redundant-binary and compressor cells for the SKY130
+sky130_fd_sc_hd row, drawn in Magic Tcl, characterised with ngspice and placed
+and routed in a small block. aplint is a Rust checker that reads a cell
+library's GDS, LEF and Liberty beside the kit and gives a verdict for each cell:
+wells that stop short of the cell edge, pins off the site grid or off their
+tracks, LEF pins that left their shapes, inputs that the router cannot reach
+and unbalanced Liberty arcs. The arith cells must pass aplint, and patched
+copies of them must fail it.
+
+## Set-up
+
+The machine needs the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`),
+Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys and `signoff`, the machine's
+sign-off command. Two commands build and test everything:
+
+    make          # every cell: layout, GDS, LEF and extracted netlist
+    make check    # the open items, then signoff run signoff/arith.toml
+
+`make check` is the test command that CI runs (`.ci/run` installs what it
+needs and calls it). Its last line is signoff's verdict. Only a last line of
+`SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | Magic Tcl layout and hand-written schematic of each cell, shared Tcl procedures in cells/lib |
+| lef/, verilog/ | committed views, each equal to its rebuilt copy |
+| signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
+| doc/ | datasheet and the design review table |
+
+Build output goes to build/ and is never committed.
