@@ -22,13 +22,15 @@ extract: $(EXTRACTED)
 # ------------------------------------------------------------
 # Layout: one Magic process and one folder a cell
 # ------------------------------------------------------------
+# Magic exits 0 after a Tcl error in the script, so its log is read.
 define cell_rules
 build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(wildcard cells/lib/*.tcl)
 	rm -rf build/magic/$(1)
 	mkdir -p build/magic/$(1) build/gds build/lef
 	cd build/magic/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../../cells/$(1)/$(1).tcl > magic.log 2>&1 \
+	    ../../../cells/$(1)/$(1).tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
+	! grep -n "^Error" build/magic/$(1)/magic.log
 	test -s build/magic/$(1)/$(1).gds && test -s build/magic/$(1)/$(1).lef \
 	    || { echo "magic wrote no GDS or LEF for $(1)"; tail -20 build/magic/$(1)/magic.log; exit 1; }
 	cp build/magic/$(1)/$(1).gds build/gds/$(1).gds

@@ -3,23 +3,24 @@
 # ------------------------------------------------------------
 source [file join [file dirname [info script]] .. lib draw.tcl]
 
-set width 11.04
 begin_cell FA_X1
 
 # ------------------------------------------------------------
 # Vertical plan (um)
 # ------------------------------------------------------------
-# nfet 0.42 in the mirror stages, 0.65 in the inverters; pfet 1.0
+# nfet 0.42 in the mirror stages and 0.55 in the inverters; pfet 1.0 in the
+# mirror stages and two fingers of 0.84 in the inverters
 set n_lo      0.235
 set n_hi      0.655
-set n_hi_inv  0.885
+set n_hi_inv  0.785
 set p_lo      1.485
+set p_lo_inv  1.645
 set p_hi      2.485
 set pad_y     1.16
 
 # diffusion contact rows
 set n_cut     0.42
-set n_cuts_inv {0.42 0.76}
+set n_cuts_inv {0.51}
 set p_cuts    {1.91 2.25}
 
 # met1 tracks: inner links, the three inputs, inner links
@@ -33,61 +34,79 @@ set m_p2      2.185
 # ------------------------------------------------------------
 # Columns (x, um)
 # ------------------------------------------------------------
+# Mirror-stage nfets take a longer channel than the inverters so that their
+# pull-down matches a single 1.0 um pfet finger.
+set ln        0.35
+set li        0.15
+
+# centre to centre: contact to gate, link to a gate with a pad, gate to gate
+# across an uncontacted node, and contact to contact across a diffusion gap
+set cg   [expr {max(0.24, 0.14 + $ln / 2.0)}]
+set lg   [expr {max(0.34, $cg)}]
+set gg   [expr {max(0.48, 0.21 + $ln)}]
+set gap  0.52
+
+proc after {x step} {
+    return [expr {$x + $step}]
+}
+
 # COUT inverter: VDD | Cb | COUT | Cb | VDD/GND
 set i1_c0  0.26
-set i1_g0  0.50
-set i1_c1  0.74
-set i1_g1  1.08
-set i1_c2  1.32
+set i1_g0  [after $i1_c0 0.24]
+set i1_c1  [after $i1_g0 0.24]
+set i1_g1  [after $i1_c1 0.34]
+set i1_c2  [after $i1_g1 0.24]
 # carry, first island: Cb | B | n1 | A | GND | A | n2 | B | GND
-set x_c0   1.84
-set x_g0   2.18
-set x_g1   2.66
-set x_c2   2.90
-set x_g2   3.14
-set x_c3   3.38
-set x_g3   3.62
-set x_c4   3.86
+set x_c0   [after $i1_c2 $gap]
+set x_g0   [after $x_c0  $lg]
+set x_g1   [after $x_g0  $gg]
+set x_c2   [after $x_g1  $cg]
+set x_g2   [after $x_c2  $cg]
+set x_c3   [after $x_g2  $cg]
+set x_g3   [after $x_c3  $cg]
+set x_c4   [after $x_g3  $cg]
 # carry, second island: n2 | CIN | Cb
-set y_c0   4.38
-set y_g0   4.62
-set y_c1   4.96
+set y_c0   [after $x_c4  $gap]
+set y_g0   [after $y_c0  $cg]
+set y_c1   [after $y_g0  $lg]
 # sum: n3 | Cb | Sb | CIN | n4 | B | n5 | A | GND | A | n3 | B | GND | CIN | n3
-set s_c0   5.48
-set s_g0   5.72
-set s_c1   6.06
-set s_g1   6.40
-set s_g2   6.88
-set s_g3   7.36
-set s_c4   7.60
-set s_g4   7.84
-set s_c5   8.08
-set s_g5   8.32
-set s_c6   8.56
-set s_g6   8.80
-set s_c7   9.04
+set s_c0   [after $y_c1  $gap]
+set s_g0   [after $s_c0  $cg]
+set s_c1   [after $s_g0  $lg]
+set s_g1   [after $s_c1  $lg]
+set s_g2   [after $s_g1  $gg]
+set s_g3   [after $s_g2  $gg]
+set s_c4   [after $s_g3  $cg]
+set s_g4   [after $s_c4  $cg]
+set s_c5   [after $s_g4  $cg]
+set s_g5   [after $s_c5  $cg]
+set s_c6   [after $s_g5  $cg]
+set s_g6   [after $s_c6  $cg]
+set s_c7   [after $s_g6  $cg]
 # SUM inverter: VDD/GND | Sb | SUM | Sb | VDD
-set i4_c0  9.56
-set i4_g0  9.80
-set i4_c1  10.14
-set i4_g1  10.38
-set i4_c2  10.62
+set i4_c0  [after $s_c7  $gap]
+set i4_g0  [after $i4_c0 0.24]
+set i4_c1  [after $i4_g0 0.34]
+set i4_g1  [after $i4_c1 0.24]
+set i4_c2  [after $i4_g1 0.24]
+
+# whole sites, with the kit's 0.135 um from diffusion to the side edge
+set width [expr {ceil(($i4_c2 + 0.125 + 0.135) / 0.46 - 1e-6) * 0.46}]
 
 # ------------------------------------------------------------
 # Diffusion
 # ------------------------------------------------------------
-# the output ends of the inverter nfets hold two cuts, so they get 0.06 at the side
 set e 0.125
-diffusion p [expr {$i1_c0 - $e}] $p_lo [expr {$i1_c2 + $e}] $p_hi
-diffusion n [expr {$i1_c1 - $e - 0.02}] $n_lo [expr {$i1_c2 + $e}] $n_hi_inv
+diffusion p [expr {$i1_c0 - $e}] $p_lo_inv [expr {$i1_c2 + $e}] $p_hi
+diffusion n [expr {$i1_c1 - $e}] $n_lo [expr {$i1_c2 + $e}] $n_hi_inv
 diffusion p [expr {$x_c0 - $e}] $p_lo [expr {$x_c4 + $e}] $p_hi
 diffusion n [expr {$x_c0 - $e}] $n_lo [expr {$x_c4 + $e}] $n_hi
 diffusion p [expr {$y_c0 - $e}] $p_lo [expr {$y_c1 + $e}] $p_hi
 diffusion n [expr {$y_c0 - $e}] $n_lo [expr {$y_c1 + $e}] $n_hi
 diffusion p [expr {$s_c0 - $e}] $p_lo [expr {$s_c7 + $e}] $p_hi
 diffusion n [expr {$s_c0 - $e}] $n_lo [expr {$s_c7 + $e}] $n_hi
-diffusion p [expr {$i4_c0 - $e}] $p_lo [expr {$i4_c2 + $e}] $p_hi
-diffusion n [expr {$i4_c0 - $e}] $n_lo [expr {$i4_c1 + $e + 0.02}] $n_hi_inv
+diffusion p [expr {$i4_c0 - $e}] $p_lo_inv [expr {$i4_c2 + $e}] $p_hi
+diffusion n [expr {$i4_c0 - $e}] $n_lo [expr {$i4_c1 + $e}] $n_hi_inv
 
 # ------------------------------------------------------------
 # Poly: full columns cross both diffusions
@@ -97,7 +116,7 @@ set poly_top [expr {$p_hi + 0.13}]
 foreach x [list $x_g0 $x_g1 $x_g2 $x_g3 $y_g0 \
                $s_g0 $s_g1 $s_g2 $s_g3 $s_g4 $s_g5 $s_g6] {
     poly_column $x $poly_bot $poly_top
-    gates_on n $x $n_lo $n_hi
+    gates_on n $x $n_lo $n_hi $ln
     gates_on p $x $p_lo $p_hi
 }
 
@@ -105,11 +124,11 @@ foreach x [list $x_g0 $x_g1 $x_g2 $x_g3 $y_g0 \
 foreach x [list $i1_g1 $i4_g0] {
     poly_column $x $poly_bot $poly_top
     gates_on n $x $n_lo $n_hi_inv
-    gates_on p $x $p_lo $p_hi
+    gates_on p $x $p_lo_inv $p_hi
 }
 foreach x [list $i1_g0 $i4_g1] {
     poly_column $x 0.995 $poly_top
-    gates_on p $x $p_lo $p_hi
+    gates_on p $x $p_lo_inv $p_hi
 }
 
 # fork bars join finger pairs in the middle band
@@ -258,17 +277,93 @@ vbar metal1 $i4_g0 0.23 $pad_y [expr {$m_p2 + 0.07}]
 # ------------------------------------------------------------
 # Pins widened to hold a routing lattice point
 # ------------------------------------------------------------
-# li1 outputs take L1M1_PR at row 0.51; met1 inputs take the met1 part of
-# M1M2_PR (0.32 by 0.26) at their rows, where no other track is near
-rect locali 0.605 0.40 $i1_c1 0.62
-rect locali $i4_c1 0.40 10.435 0.62
+# li1 outputs take L1M1_PR at row 0.51. Each met1 input takes the met1 part of
+# M1M2_PR (0.32 by 0.26) at its row, on the column nearest its track whose
+# block keeps 0.14 um from every other net's track and landing, and its track
+# is extended to that column.
+set lattice {}
+for {set i 0} {0.23 + 0.46 * $i < $width} {incr i} {
+    lappend lattice [expr {0.23 + 0.46 * $i}]
+}
+
+# intervals of x that a block centred there would come too close to
+proc near {xs reach} {
+    set spans {}
+    foreach x $xs { lappend spans [list [expr {$x - $reach}] [expr {$x + $reach}]] }
+    return $spans
+}
+proc along {xa xb reach} {
+    return [list [list [expr {$xa - $reach}] [expr {$xb + $reach}]]]
+}
+# a block may overlap a landing of its own net, but not leave a notch beside it
+proc beside {xs} {
+    set spans {}
+    foreach x $xs {
+        lappend spans [list [expr {$x - 0.445}] [expr {$x - 0.305}]]
+        lappend spans [list [expr {$x + 0.305}] [expr {$x + 0.445}]]
+    }
+    return $spans
+}
+# another pin's block: too near it, or beyond it so that the extension of
+# the track would pass over it
+proc around {block lo hi} {
+    set spans [near [list $block] 0.46]
+    if {$block < $lo} { lappend spans [list -100 [expr {$block + 0.46}]] }
+    if {$block > $hi} { lappend spans [list [expr {$block - 0.46}] 100] }
+    return $spans
+}
+proc pin_column {lattice prefer spans} {
+    set best ""
+    foreach x $lattice {
+        set free 1
+        foreach span $spans {
+            if {$x > [lindex $span 0] + 1e-6 && $x < [lindex $span 1] - 1e-6} { set free 0 }
+        }
+        if {$free && ($best eq "" || abs($x - $prefer) < abs($best - $prefer) - 1e-6)} { set best $x }
+    }
+    if {$best eq ""} { error "no routing column holds a pin block clear of $spans" }
+    return $best
+}
 proc via_block {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
-track $m_a 1.61 $x_g1
-via_block 1.61 0.85
-via_block 3.45 1.19
-via_block 4.83 1.53
+
+foreach x $lattice { if {$x <= $i1_c1 + 1e-6} { set cout_column $x } }
+foreach x [lreverse $lattice] { if {$x >= $i4_c1 - 1e-6} { set sum_column $x } }
+rect locali [expr {$cout_column - 0.085}] 0.40 $i1_c1 0.62
+rect locali $i4_c1 0.40 [expr {$sum_column + 0.085}] 0.62
+
+# reach from a block centre: half the block, the spacing, half a landing
+set landing_reach [expr {0.16 + 0.14 + 0.145}]
+set track_reach   [expr {0.16 + 0.14}]
+set m_n_landings  [list $x_c3 $y_c0 $s_c0 $s_c5 $s_c7]
+set m_p_landings  $m_n_landings
+set a_landings    [list $x_g1 $s_g3]
+set b_landings    [list $x_g0 $x_g3 $s_g2 $s_g5]
+set c_landings    [list $y_g0 $s_g1 $s_g6]
+
+set a_column [pin_column $lattice $x_g1 [concat \
+    [along [expr {$x_g0 - 0.145}] [expr {$s_g5 + 0.145}] $track_reach] \
+    [near $m_n_landings $landing_reach] [beside $a_landings]]]
+set b_column [pin_column $lattice $x_g3 [concat \
+    [along [expr {$y_g0 - 0.145}] [expr {$s_g6 + 0.145}] $track_reach] \
+    [near $a_landings $landing_reach] [beside $b_landings] \
+    [near [list $i4_g0] [expr {0.16 + 0.14 + 0.115}]] \
+    [around $a_column $x_g0 $s_g5]]]
+set c_column [pin_column $lattice $y_g0 [concat \
+    [along [expr {$x_c3 - 0.145}] [expr {$y_c0 + 0.145}] $track_reach] \
+    [along [expr {$s_c0 - 0.145}] [expr {$s_c7 + 0.145}] $track_reach] \
+    [near $b_landings $landing_reach] [beside $c_landings] \
+    [near [list $i4_g0] [expr {0.16 + 0.14 + 0.115}]] \
+    [around $b_column $y_g0 $s_g6]]]
+
+proc pin_block {column y track lo hi} {
+    via_block $column $y
+    track $track [expr {min($column, $lo)}] [expr {max($column, $hi)}]
+}
+pin_block $a_column 0.85 $m_a $x_g1 $s_g3
+pin_block $b_column 1.19 $m_b $x_g0 $s_g5
+pin_block $c_column 1.53 $m_c $y_g0 $s_g6
 
 # ------------------------------------------------------------
 # Rails, wells, labels

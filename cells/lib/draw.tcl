@@ -86,9 +86,14 @@ proc poly_column {x y1 y2} {
     vbar poly $x 0.15 $y1 $y2
 }
 
-# Mark every crossing of a poly column with a diffusion band as a gate
-proc gates_on {kind x y1 y2} {
-    gate $kind [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2
+# Gate of length l centred on x across a diffusion band from y1 to y2. A gate
+# longer than the column widens the poly 0.13 um past both diffusion edges.
+proc gates_on {kind x y1 y2 {l 0.15}} {
+    set half [expr {$l / 2.0}]
+    if {$l > 0.15} {
+        rect poly [expr {$x - $half}] [expr {$y1 - 0.13}] [expr {$x + $half}] [expr {$y2 + 0.13}]
+    }
+    gate $kind [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Diffusion contacts stacked in a column
