@@ -10,7 +10,7 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells extract sizing signoff check clean
+.PHONY: all cells extract sizing test signoff check clean
 .DELETE_ON_ERROR:
 
 all: cells extract
@@ -30,7 +30,7 @@ build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(wildcard cells/li
 	cd build/magic/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../../cells/$(1)/$(1).tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
-	! grep -n "^Error" build/magic/$(1)/magic.log
+	@! grep -n "^Error" build/magic/$(1)/magic.log
 	test -s build/magic/$(1)/$(1).gds && test -s build/magic/$(1)/$(1).lef \
 	    || { echo "magic wrote no GDS or LEF for $(1)"; tail -20 build/magic/$(1)/magic.log; exit 1; }
 	cp build/magic/$(1)/$(1).gds build/gds/$(1).gds
@@ -49,12 +49,18 @@ sizing:
 	python3 cells/FA_X1/sizing.py
 
 # ------------------------------------------------------------
+# Tests of the project's own studies and measurements
+# ------------------------------------------------------------
+test:
+	python3 -m unittest discover -s tests -v
+
+# ------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------
 signoff: all
 	signoff run $(CONFIG)
 
-check: all
+check: all test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG)"

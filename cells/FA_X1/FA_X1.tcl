@@ -1,5 +1,5 @@
 # ------------------------------------------------------------
-# FA_X1.tcl: mirror full adder layout, 24 sites
+# FA_X1.tcl: mirror full adder layout, 27 sites
 # ------------------------------------------------------------
 source [file join [file dirname [info script]] .. lib draw.tcl]
 
@@ -37,7 +37,6 @@ set m_p2      2.185
 # Mirror-stage nfets take a longer channel than the inverters so that their
 # pull-down matches a single 1.0 um pfet finger.
 set ln        0.35
-set li        0.15
 
 # centre to centre: contact to gate, link to a gate with a pad, gate to gate
 # across an uncontacted node, and contact to contact across a diffusion gap
@@ -91,7 +90,7 @@ set i4_g1  [after $i4_c1 0.24]
 set i4_c2  [after $i4_g1 0.24]
 
 # whole sites, with the kit's 0.135 um from diffusion to the side edge
-set width [expr {ceil(($i4_c2 + 0.125 + 0.135) / 0.46 - 1e-6) * 0.46}]
+set width [expr {ceil(($i4_c2 + 0.125 + 0.135) / $row(site) - 1e-6) * $row(site)}]
 
 # ------------------------------------------------------------
 # Diffusion
@@ -161,12 +160,8 @@ proc supply_p {x ys} {
     vbar locali $x 0.17 $bottom 2.72
 }
 # signal contacts keep their li1 inside the diffusion band
-proc signal_n {x ys} {
-    diffusion_contacts n $x $ys
-    vbar locali $x 0.17 [expr {[lindex $ys 0] - 0.165}] [expr {[lindex $ys end] + 0.165}]
-}
-proc signal_p {x ys} {
-    diffusion_contacts p $x $ys
+proc signal {kind x ys} {
+    diffusion_contacts $kind $x $ys
     vbar locali $x 0.17 [expr {[lindex $ys 0] - 0.165}] [expr {[lindex $ys end] + 0.165}]
 }
 # a node whose nfet and pfet sides join in li1 across the middle band
@@ -184,26 +179,26 @@ supply_p $i1_c2 $p_cuts
 link     $x_c0 $n_cut $p_cuts
 supply_n $x_c2 $n_cut
 supply_p $x_c2 $p_cuts
-signal_n $x_c3 $n_cut
-signal_p $x_c3 $p_cuts
+signal n $x_c3 $n_cut
+signal p $x_c3 $p_cuts
 supply_n $x_c4 $n_cut
 supply_p $x_c4 $p_cuts
 
-signal_n $y_c0 $n_cut
-signal_p $y_c0 $p_cuts
+signal n $y_c0 $n_cut
+signal p $y_c0 $p_cuts
 link     $y_c1 $n_cut $p_cuts
 
-signal_n $s_c0 $n_cut
-signal_p $s_c0 $p_cuts
+signal n $s_c0 $n_cut
+signal p $s_c0 $p_cuts
 link     $s_c1 $n_cut $p_cuts
 supply_n $s_c4 $n_cut
 supply_p $s_c4 $p_cuts
-signal_n $s_c5 $n_cut
-signal_p $s_c5 $p_cuts
+signal n $s_c5 $n_cut
+signal p $s_c5 $p_cuts
 supply_n $s_c6 $n_cut
 supply_p $s_c6 $p_cuts
-signal_n $s_c7 $n_cut
-signal_p $s_c7 $p_cuts
+signal n $s_c7 $n_cut
+signal p $s_c7 $p_cuts
 
 supply_n $i4_c0 $n_cut
 supply_p $i4_c0 $p_cuts
@@ -364,6 +359,8 @@ proc pin_block {column y track lo hi} {
 pin_block $a_column 0.85 $m_a $x_g1 $s_g3
 pin_block $b_column 1.19 $m_b $x_g0 $s_g5
 pin_block $c_column 1.53 $m_c $y_g0 $s_g6
+puts [format "FA_X1 pin columns: A %.2f, B %.2f, CIN %.2f, COUT %.2f, SUM %.2f" \
+          $a_column $b_column $c_column $cout_column $sum_column]
 
 # ------------------------------------------------------------
 # Rails, wells, labels

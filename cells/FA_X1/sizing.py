@@ -2,6 +2,7 @@
 # -- sizing.py: FA_X1 mirror length and inverter sizing study -----------------
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -12,7 +13,8 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parents[2]
 SCHEMATIC = Path("cells/FA_X1/FA_X1.spice")
 BUILD     = Path("build/sizing")
-MODELS    = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+PDK_ROOT  = os.environ.get("PDK_ROOT") or "/opt/pdk"
+MODELS    = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # ---------------------------------------------------------------------------
 # study plan
@@ -331,12 +333,18 @@ def parse(text, name, corner):
             continue
         if len(fields) != 9:
             fail(f"{name}: malformed result '{line.strip()}'")
-        slew, cap = (float(field) for field in fields[1:3])
+        try:
+            slew, cap = (float(field) for field in fields[1:3])
+        except ValueError:
+            fail(f"{name}: malformed result '{line.strip()}'")
         try:
             delay = float(fields[8])
         except ValueError:
             fail(f"{name}: measurement missing in '{line.strip()}'")
-        delays[(slew, cap, *fields[3:8])] = delay
+        key = (slew, cap, *fields[3:8])
+        if key in delays:
+            fail(f"{name}: duplicate result '{line.strip()}'")
+        delays[key] = delay
 
     expected = [(slew, cap, *arc) for slew in SLEWS
                 for cap in CORNERS[corner]["loads"] for arc in arcs()]
@@ -411,6 +419,15 @@ def areas(sizing):
     return ", ".join(f"{pin} {area[pin]:.3f}" for pin in INPUTS)
 
 
+def choose(margins):
+    """Shortest length within CLOSE of the best margin, then the best margin."""
+    best = max(margins.values())
+    close = [sizing for sizing in margins if margins[sizing] >= best - CLOSE]
+    shortest = min(sizing[0] for sizing in close)
+    pick = max((sizing for sizing in close if sizing[0] == shortest), key=margins.get)
+    return pick, best
+
+
 def report(lengths, results):
     print("$ python3 cells/FA_X1/sizing.py")
     print()
@@ -459,19 +476,14 @@ def report(lengths, results):
                 verdict[sizing] = summaries
         print()
 
-    def margin(sizing):
-        return min(summary["margin"] for summary in verdict[sizing].values())
-
-    # shortest length within CLOSE of the best margin, then the best margin
-    best = max(margin(sizing) for sizing in verdict)
-    close = [sizing for sizing in verdict if margin(sizing) >= best - CLOSE]
-    shortest = min(sizing[0] for sizing in close)
-    pick = max((sizing for sizing in close if sizing[0] == shortest), key=margin)
+    margins = {sizing: min(summary["margin"] for summary in verdict[sizing].values())
+               for sizing in verdict}
+    pick, best = choose(margins)
     summaries = verdict[pick]
 
     if best >= 0:
         print(f"Chosen: {describe(pick)}.")
-        print(f"Its margin is {margin(pick):+.3f} (best {best:+.3f}), the shortest L "
+        print(f"Its margin is {margins[pick]:+.3f} (best {best:+.3f}), the shortest L "
               f"within {CLOSE} of the best.")
         for corner, summary in summaries.items():
             print(f"  {corner} ratio min {summary['low'][0]:.3f} "
@@ -480,7 +492,7 @@ def report(lengths, results):
                   f"below {HIGH})")
     else:
         print(f"No sizing keeps every ratio within {LOW}..{HIGH} at both corners.")
-        print(f"Nearest: {describe(pick)} (margin {margin(pick):+.3f}). It fails at:")
+        print(f"Nearest: {describe(pick)} (margin {margins[pick]:+.3f}). It fails at:")
         for corner, summary in summaries.items():
             ratio, where = summary["low"]
             if ratio < LOW:

@@ -7,7 +7,6 @@
 # ------------------------------------------------------------
 set row(site)        0.46
 set row(height)      2.72
-set row(grid)        0.005
 set row(rail_met1)   0.24
 set row(rail_li1)    0.085
 set row(nwell_lo)    1.305
@@ -21,8 +20,6 @@ set row(hvtp_lo)     1.25
 set row(hvtp_hi)     2.72
 set row(npc_lo)      0.975
 set row(npc_hi)      1.345
-set row(poly_top)    2.615
-set row(poly_bot)    0.105
 
 # Magic's internal unit is one manufacturing grid step.
 proc iu {um} {

@@ -16,10 +16,12 @@ Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys and `signoff`, the machine's
 sign-off command. Two commands build and test everything:
 
     make          # every cell: layout, GDS, LEF and extracted netlist
-    make check    # the open items, then signoff run signoff/arith.toml
+    make check    # tests, the open items, then signoff run signoff/arith.toml
 
 `make check` is the test command that CI runs (`.ci/run` installs what it
-needs and calls it). Its last line is signoff's verdict. Only a last line of
+needs and calls it). It runs the tests of the project's own studies, prints
+the open items and runs `signoff run signoff/arith.toml` whole, and its last
+line is signoff's verdict. Only a last line of
 `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending` with its reason.
 
@@ -27,9 +29,10 @@ everything that failed is listed in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| cells/ | Magic Tcl layout and hand-written schematic of each cell, shared Tcl procedures in cells/lib |
+| cells/ | Magic Tcl layout and hand-written schematic of each cell, shared Tcl procedures in cells/lib, and the pre-layout sizing study of FA_X1 (`make sizing`) |
 | lef/, verilog/ | committed views, each equal to its rebuilt copy |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
+| tests/ | tests of the sizing study, and the hand-written deck in tests/cases that checks it by a second simulation |
 | doc/ | datasheet and the design review table |
 
 Build output goes to build/ and is never committed.
