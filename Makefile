@@ -34,7 +34,8 @@ build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/$(1).tcl $(wildcard cells/li
 	test -s build/magic/$(1)/$(1).gds && test -s build/magic/$(1)/$(1).lef \
 	    || { echo "magic wrote no GDS or LEF for $(1)"; tail -20 build/magic/$(1)/magic.log; exit 1; }
 	cp build/magic/$(1)/$(1).gds build/gds/$(1).gds
-	cp build/magic/$(1)/$(1).lef build/lef/$(1).lef
+	{ echo "# $(1).lef: written by Magic's lef write from cells/$(1)/$(1).tcl (make)"; \
+	  cat build/magic/$(1)/$(1).lef; } > build/lef/$(1).lef
 
 build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice
 	signoff extract $(CONFIG) $(1)
