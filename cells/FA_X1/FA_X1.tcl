@@ -332,7 +332,6 @@ rect locali $i4_c1 0.40 [expr {$sum_column + 0.085}] 0.62
 set landing_reach [expr {0.16 + 0.14 + 0.145}]
 set track_reach   [expr {0.16 + 0.14}]
 set m_n_landings  [list $x_c3 $y_c0 $s_c0 $s_c5 $s_c7]
-set m_p_landings  $m_n_landings
 set a_landings    [list $x_g1 $s_g3]
 set b_landings    [list $x_g0 $x_g3 $s_g2 $s_g5]
 set c_landings    [list $y_g0 $s_g1 $s_g6]
