@@ -507,9 +507,9 @@ def report(lengths, results):
     for corner, summary in summaries.items():
         delay, arc = summary["ref"]
         print(f"  {corner} {delay * 1e12:.0f} ps ({arc})")
-    drawn = (MIRROR_L[0], pick[1], pick[2])
+    shortest = (MIRROR_L[0], pick[1], pick[2])
     print(f"Input gate area W*L in um2: {areas(pick)} "
-          f"(at L {MIRROR_L[0]:.2f}: {areas(drawn)}).")
+          f"(at L {MIRROR_L[0]:.2f}: {areas(shortest)}).")
 
 
 def main():
