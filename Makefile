@@ -10,10 +10,17 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all cells extract sizing test signoff check clean
+# aplint builds with its registry cache and target under build/, so that
+# an empty HOME works and a fault copy of the project carries the binary
+export CARGO_HOME       ?= $(CURDIR)/build/cargo-home
+export CARGO_TARGET_DIR := $(CURDIR)/build/target
+APLINT  := build/target/release/aplint
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+.PHONY: all cells extract aplint lint kit-list sizing test signoff check clean
 .DELETE_ON_ERROR:
 
-all: cells extract
+all: aplint cells extract lint
 
 cells: $(GDS) $(LEF)
 
@@ -44,6 +51,31 @@ endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 # ------------------------------------------------------------
+# aplint
+# ------------------------------------------------------------
+aplint: $(APLINT)
+
+$(APLINT): aplint/Cargo.toml aplint/Cargo.lock $(wildcard aplint/src/*.rs aplint/src/*/*.rs)
+	cd aplint && cargo build --release --locked --quiet
+	touch $@
+
+# the arith library, gated: the committed LEF against the built GDS
+lint: $(APLINT) $(GDS)
+	$(APLINT) check --spec spec/arith.toml $(GDS:%=--gds %) $(CELLS:%=--lef lef/%.lef) \
+	    --report build/aplint/arith.json --lyrdb build/aplint/arith.lyrdb
+
+# the kit's own cells, listed and not gated; the summary is committed
+kit-list: $(APLINT)
+	mkdir -p build/aplint
+	$(APLINT) check --list --spec spec/arith.toml \
+	    --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef \
+	    --report build/aplint/kit.json > build/aplint/kit_list_full.txt
+	{ echo "# kit_list.txt: written by make kit-list, which runs aplint check --list"; \
+	  echo "# --spec spec/arith.toml over the GDS and LEF of sky130_fd_sc_hd in \$$PDK_ROOT"; \
+	  sed -n '/^[0-9]* cells, /,$$p' build/aplint/kit_list_full.txt; } > build/aplint/kit_list.txt
+	cat build/aplint/kit_list.txt
+
+# ------------------------------------------------------------
 # Design studies
 # ------------------------------------------------------------
 sizing:
@@ -52,7 +84,8 @@ sizing:
 # ------------------------------------------------------------
 # Tests of the project's own studies and measurements
 # ------------------------------------------------------------
-test:
+test: $(APLINT) cells
+	cd aplint && cargo test --release --locked --quiet
 	python3 -m unittest discover -s tests -v
 
 # ------------------------------------------------------------
@@ -61,7 +94,7 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-check: all test
+check: all test kit-list
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG)"

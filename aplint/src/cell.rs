@@ -1,0 +1,116 @@
+// ------------------------------------------------------------
+// cell.rs: the cell model, findings and the check interface
+// ------------------------------------------------------------
+use crate::error::{Input, InputError};
+use crate::gds::GdsCell;
+use crate::geom::{to_um, Rect};
+use crate::layermap::LayerMap;
+use crate::lef::Macro;
+use crate::spec::Spec;
+use crate::techlef::{Direction, Tech};
+use serde::Serialize;
+use std::collections::BTreeMap;
+
+pub struct Context {
+    pub spec: Spec,
+    pub tech: Tech,
+    pub map: LayerMap,
+}
+
+impl Context {
+    // the specification, the technology and the map must agree before any cell is judged
+    pub fn new(spec: Spec, tech: Tech, map: LayerMap) -> Input<Context> {
+        let site = tech.sites.get(&spec.site).ok_or_else(|| {
+            InputError::new(&spec.path, format!("site {} is not in {}", spec.site, tech.path.display()))
+        })?;
+        if site.height != spec.height {
+            return Err(InputError::new(
+                &spec.path,
+                format!("row height {} um differs from site {} of {} um", to_um(spec.height), spec.site, to_um(site.height)),
+            ));
+        }
+        for (role, name, direction) in [
+            ("columns", &spec.lattice.columns, Direction::Vertical),
+            ("rows", &spec.lattice.rows, Direction::Horizontal),
+        ] {
+            let layer = tech.layer(name).ok_or_else(|| {
+                InputError::new(&spec.path, format!("lattice {} layer {} is not in {}", role, name, tech.path.display()))
+            })?;
+            if layer.direction != Some(direction) {
+                return Err(InputError::new(&spec.path, format!("lattice {} layer {} does not run that way", role, name)));
+            }
+            tech.tracks(name)?;
+        }
+        for (layer, via) in &spec.lattice.pin_vias {
+            tech.via_shape(via, layer)?;
+            if !map.knows(layer) {
+                return Err(InputError::new(&map_path(&spec), format!("the layer map has no layer {}", layer)));
+            }
+        }
+        if tech.layer(&spec.substrate).is_none() {
+            return Err(InputError::new(&spec.path, format!("substrate layer {} is not in {}", spec.substrate, tech.path.display())));
+        }
+        Ok(Context { spec, tech, map })
+    }
+}
+
+fn map_path(spec: &Spec) -> String {
+    spec.kit.layer_map.clone()
+}
+
+pub struct Cell {
+    pub name: String,
+    pub lef: Macro,
+    pub gds: Option<GdsCell>,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Finding {
+    pub cell: String,
+    pub check: String,
+    pub kind: String,
+    pub cause: String,
+    pub x_um: f64,
+    pub y_um: f64,
+    #[serde(skip_serializing_if = "Option::is_none")]
+    pub area_um: Option<[f64; 4]>,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Outcome {
+    pub findings: Vec<Finding>,
+    pub figures: BTreeMap<String, f64>,
+}
+
+impl Outcome {
+    pub fn find(&mut self, cell: &Cell, check: &str, kind: &str, at: (i64, i64), cause: impl Into<String>) {
+        self.findings.push(Finding {
+            cell: cell.name.clone(),
+            check: check.to_string(),
+            kind: kind.to_string(),
+            cause: cause.into(),
+            x_um: to_um(at.0),
+            y_um: to_um(at.1),
+            area_um: None,
+        });
+    }
+
+    pub fn find_area(&mut self, cell: &Cell, check: &str, kind: &str, area: &Rect, cause: impl Into<String>) {
+        self.find(cell, check, kind, area.centre(), cause);
+        if let Some(f) = self.findings.last_mut() {
+            f.area_um = Some([to_um(area.x1), to_um(area.y1), to_um(area.x2), to_um(area.y2)]);
+        }
+    }
+}
+
+pub trait Check {
+    fn name(&self) -> &'static str;
+    fn run(&self, cell: &Cell, ctx: &Context) -> Outcome;
+}
+
+pub fn um(value: i64) -> String {
+    let text = format!("{:.4}", to_um(value));
+    let text = text.trim_end_matches('0');
+    let text = text.strip_suffix('.').unwrap_or(text);
+    text.to_string()
+}

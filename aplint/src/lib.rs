@@ -1,0 +1,135 @@
+// ------------------------------------------------------------
+// lib.rs: aplint, a row-convention checker for cell libraries
+// ------------------------------------------------------------
+pub mod cell;
+pub mod check;
+pub mod error;
+pub mod gds;
+pub mod geom;
+pub mod layermap;
+pub mod lef;
+pub mod nets;
+pub mod report;
+pub mod spec;
+pub mod techlef;
+#[cfg(test)]
+mod testutil;
+
+use cell::{Cell, Context};
+use error::{Input, InputError};
+use report::{CellVerdict, CheckVerdict, Inputs, Report};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::PathBuf;
+
+#[derive(Debug, Clone, Default)]
+pub struct Options {
+    pub gds: Vec<PathBuf>,
+    pub lef: Vec<PathBuf>,
+    pub spec: Option<PathBuf>,
+    pub techlef: Option<PathBuf>,
+    pub layer_map: Option<PathBuf>,
+    pub only: Vec<String>,
+}
+
+// a kit file named by the specification, under $PDK_ROOT unless given
+fn kit_file(given: &Option<PathBuf>, spec: &spec::Spec, relative: &str) -> Input<PathBuf> {
+    if let Some(p) = given {
+        return Ok(p.clone());
+    }
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => Ok(PathBuf::from(root).join(&spec.kit.name).join(relative)),
+        _ => Err(InputError::new(&spec.path, format!("PDK_ROOT is not set, so {} of kit {} cannot be found", relative, spec.kit.name))),
+    }
+}
+
+pub fn run(options: &Options) -> Input<Report> {
+    let spec_path = options.spec.clone().ok_or_else(|| InputError::new("aplint", "no --spec file is given"))?;
+    if options.gds.is_empty() {
+        return Err(InputError::new("aplint", "no --gds file is given"));
+    }
+    if options.lef.is_empty() {
+        return Err(InputError::new("aplint", "no --lef file is given"));
+    }
+    let spec = spec::read(&spec_path)?;
+    let tech_path = kit_file(&options.techlef, &spec, &spec.kit.techlef)?;
+    let map_path = kit_file(&options.layer_map, &spec, &spec.kit.layer_map)?;
+    let tech = techlef::read(&tech_path)?;
+    let map = layermap::read(&map_path)?;
+    let ctx = Context::new(spec, tech, map)?;
+
+    let checks: Vec<Box<dyn cell::Check>> = check::all()
+        .into_iter()
+        .filter(|c| options.only.is_empty() || options.only.iter().any(|o| o == c.name()))
+        .collect();
+    for o in &options.only {
+        if !check::all().iter().any(|c| c.name() == o) {
+            return Err(InputError::new("aplint", format!("--only {}: no such check", o)));
+        }
+    }
+
+    let mut macros = Vec::new();
+    let mut seen = BTreeSet::new();
+    for path in &options.lef {
+        for m in lef::read(path)? {
+            if !seen.insert(m.name.clone()) {
+                return Err(InputError::new(path, format!("macro {} is defined twice", m.name)));
+            }
+            macros.push(m);
+        }
+    }
+    let layouts = options.gds.iter().map(|p| gds::read(p)).collect::<Input<Vec<_>>>()?;
+
+    let mut cells = Vec::new();
+    for m in macros {
+        let holders: Vec<&gds::Layout> = layouts.iter().filter(|l| l.has(&m.name)).collect();
+        if holders.len() > 1 {
+            return Err(InputError::new(&holders[1].path, format!("cell {} is also in {}", m.name, holders[0].path.display())));
+        }
+        let gds = match holders.first() {
+            Some(l) => l.flat(&m.name)?,
+            None => None,
+        };
+        cells.push(Cell { name: m.name.clone(), lef: m, gds });
+    }
+
+    let mut verdicts = Vec::new();
+    let mut by_kind: BTreeMap<String, usize> = BTreeMap::new();
+    for c in &cells {
+        let mut results = Vec::new();
+        for check in &checks {
+            let outcome = check.run(c, &ctx);
+            for f in &outcome.findings {
+                *by_kind.entry(format!("{}:{}", f.check, f.kind)).or_insert(0) += 1;
+            }
+            let verdict = if outcome.findings.is_empty() { "pass" } else { "fail" };
+            results.push(CheckVerdict {
+                check: check.name().to_string(),
+                verdict: verdict.to_string(),
+                findings: outcome.findings,
+                figures: outcome.figures,
+            });
+        }
+        let pass = results.iter().all(|r| r.verdict == "pass");
+        verdicts.push(CellVerdict {
+            cell: c.name.clone(),
+            verdict: if pass { "pass" } else { "fail" }.to_string(),
+            checks: results,
+        });
+    }
+    let passed = verdicts.iter().filter(|v| v.verdict == "pass").count();
+    Ok(Report {
+        tool: "aplint".to_string(),
+        inputs: Inputs {
+            gds: options.gds.iter().map(|p| p.display().to_string()).collect(),
+            lef: options.lef.iter().map(|p| p.display().to_string()).collect(),
+            spec: spec_path.display().to_string(),
+            techlef: tech_path.display().to_string(),
+            layer_map: map_path.display().to_string(),
+        },
+        checks: checks.iter().map(|c| c.name().to_string()).collect(),
+        failed: verdicts.len() - passed,
+        passed,
+        cells: verdicts,
+        findings_by_kind: by_kind,
+    })
+}
