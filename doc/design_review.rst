@@ -4,9 +4,11 @@ Design review findings
 This table holds the ten findings (R1 to R10) of *Design review of the
 architecture* and names the test or run that covers each, as
 *aplint and the arith cell library — architecture*, Section 10, requires.
-At this landing the only part built is FA_X1, drawn in Magic Tcl and taken
-through the machine's ``signoff`` command (drc, abutment, lvs, pex, lef and
-original), and the status column is given for that landing.
+At this landing FA_X1 is drawn in Magic Tcl and taken through the
+machine's ``signoff`` command (drc, abutment, lvs, pex, lef and original),
+and aplint has its readers and its grid and LEF-against-GDS checks, with the
+pin off track, width off the sites and LEF pin off its shape faults. The
+status column is given for that landing.
 
 The findings, their fixes and their status are listed below.
 
@@ -56,8 +58,12 @@ The findings, their fixes and their status are listed below.
        of sites wide.
      - A hand count of access points on one FA_X1 pin and one kit pin, and
        a unit test that the lattice of a flipped cell equals the mirrored
-       lattice.
-     - Open. The aplint pin access check and router are not built yet.
+       lattice. Built so far: the lattice crossings of FA_X1's COUT and A
+       and of the kit's a2111oi_1 A2 and C1, counted by hand from the LEF
+       and compared with aplint's count (``aplint/tests/library.rs``), and
+       the flipped-lattice unit test of the grid check.
+     - Partly closed. The grid check judges pins on this lattice. Access
+       points on it wait for the pin access check and the router.
    * - R3. Characterisation time is off by more than ten times
      - High
      - ``ngspice -b`` spends 5.5 to 7 s loading the combined models before
@@ -85,9 +91,13 @@ The findings, their fixes and their status are listed below.
        fits inside the pin, and a met1 pin needs a crossing on a lattice row
        where the met1 part of M1M2_PR fits inside the pin.
      - The pin off track fault pair on an li1 pin, and a case with a met1
-       pin moved 0.005 um off its row.
-     - Open. The aplint grid check, its pin off track fault pair and the
-       met1 case are not built yet.
+       pin moved 0.005 um off its row. Built: the pair on FA_X1's COUT
+       (moved 0.055 um, caught by signoff's faults check, and 0.05 um,
+       passing in ``tests/test_fault_margins.py``), and met1 pins moved
+       0.005 um off their row in ``aplint/tests/limits.rs`` and in a unit
+       test of the grid check.
+     - Closed for the grid check. The access check, which must also judge
+       each pin on its own layer, is not built yet.
    * - R5. Body pins fail the LEF against GDS check
      - Medium
      - The kit's LEF puts VPB on nwell and VNB on pwell, which are 64/16
@@ -99,9 +109,11 @@ The findings, their fixes and their status are listed below.
        LEF/DEF layer map (``libs.tech/klayout/tech/sky130A.map``), which is
        read at run time.
      - A unit test on the VPB and VNB pins of FA_X1, and the kit list
-       showing no body-pin finding on inv_1.
-     - Open. The aplint LEF against GDS check and the kit list are not
-       built yet.
+       showing no body-pin finding on inv_1. Built: ``body_pins_give_no_finding``
+       in ``aplint/tests/library.rs`` (FA_X1, and inv_1, fa_1 and
+       tapvpwrvgnd_1 in the kit list), and the body-pin cases of
+       ``aplint/tests/limits.rs``.
+     - Closed.
    * - R6. The tap-distance model is not the flow's
      - Medium
      - The flow's ``tapcell -distance 14`` places taps 27.6 um apart in
@@ -154,8 +166,11 @@ The findings, their fixes and their status are listed below.
        file, on a fixed number of threads, and its time is measured and
        budgeted. The arith library keeps all pairs (232 junctions, about
        7,000 searches).
-     - The recorded time of the kit-list run.
-     - Open. The aplint kit-list run is not built yet.
+     - The recorded time of the kit-list run. Built so far: the grid and
+       lef checks over all 437 kit cells take 0.36 s on one thread
+       (*aplint manual*, Section 6).
+     - Open. Abutment and routing, whose pairs this finding bounds, are
+       not built yet.
    * - R10. A fault command that runs the whole checker fails on a clean
        copy
      - Medium
@@ -165,6 +180,8 @@ The findings, their fixes and their status are listed below.
      - Each fault's command runs only the check that it tests
        (``aplint check --only grid`` and so on) and names the message that
        it must print.
-     - The signoff faults check.
-     - Open. aplint, the fault patches and their [[fault]] entries are not
-       built yet.
+     - The signoff faults check. Built: pin_off_track, width_off_sites and
+       lef_pin_off_shape, each running ``aplint check --only grid`` or
+       ``--only lef``, caught 3 of 3.
+     - Closed for the three faults built. nwell_pulled_back, buried_pin
+       and rise_halved come with their checks.

@@ -44,7 +44,7 @@ impl Context {
         for (layer, via) in &spec.lattice.pin_vias {
             tech.via_shape(via, layer)?;
             if !map.knows(layer) {
-                return Err(InputError::new(&map_path(&spec), format!("the layer map has no layer {}", layer)));
+                return Err(InputError::new(&map.path, format!("the layer map has no layer {}", layer)));
             }
         }
         if tech.layer(&spec.substrate).is_none() {
@@ -52,10 +52,6 @@ impl Context {
         }
         Ok(Context { spec, tech, map })
     }
-}
-
-fn map_path(spec: &Spec) -> String {
-    spec.kit.layer_map.clone()
 }
 
 pub struct Cell {
@@ -110,6 +106,14 @@ pub trait Check {
 
 pub fn um(value: i64) -> String {
     let text = format!("{:.4}", to_um(value));
+    let text = text.trim_end_matches('0');
+    let text = text.strip_suffix('.').unwrap_or(text);
+    text.to_string()
+}
+
+// an area in square microns, to 0.000001 um2
+pub fn um2(value: i128) -> String {
+    let text = format!("{:.6}", value as f64 / (crate::geom::UNITS_PER_UM as f64).powi(2));
     let text = text.trim_end_matches('0');
     let text = text.strip_suffix('.').unwrap_or(text);
     text.to_string()

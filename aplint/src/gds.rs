@@ -145,7 +145,10 @@ impl Layout {
         for element in &s.elems {
             match element {
                 GdsElement::GdsBoundary(b) => {
-                    let pts: Vec<(i64, i64)> = b.xy.iter().map(|p| self.point(p, &at)).collect();
+                    let mut pts: Vec<(i64, i64)> = b.xy.iter().map(|p| self.point(p, &at)).collect();
+                    if pts.len() > 1 && pts.first() == pts.last() {
+                        pts.pop();
+                    }
                     let layer = (b.layer, b.datatype);
                     match polygon_rects(&pts) {
                         Ok(rects) => cell.shapes.push(Shape { layer, vertices: pts, rects }),

@@ -3,7 +3,7 @@
 // ------------------------------------------------------------
 use crate::error::{read_text, Input, InputError};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub type GdsLayer = (i16, i16);
 
@@ -14,6 +14,7 @@ const PURPOSES: &[&str] = &[
 
 #[derive(Debug, Clone, Default)]
 pub struct LayerMap {
+    pub path: PathBuf,
     // (LEF layer, purpose) to GDS layers
     pub shapes: BTreeMap<(String, String), BTreeSet<GdsLayer>>,
     // LEF layer to the GDS layers that carry its labels
@@ -58,7 +59,7 @@ fn number(path: &Path, line: usize, word: &str) -> Input<i16> {
 
 pub fn read(path: &Path) -> Input<LayerMap> {
     let text = read_text(path)?;
-    let mut map = LayerMap::default();
+    let mut map = LayerMap { path: path.to_path_buf(), ..Default::default() };
     for (n, raw) in text.lines().enumerate() {
         let line = n + 1;
         let body = raw.split('#').next().unwrap_or("").trim();

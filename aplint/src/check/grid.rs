@@ -1,7 +1,7 @@
 // ------------------------------------------------------------
 // grid.rs: row height, whole sites, grid and pin lattice
 // ------------------------------------------------------------
-use crate::cell::{um, Cell, Check, Context, Outcome};
+use crate::cell::{um, um2, Cell, Check, Context, Outcome};
 use crate::geom::{area, uncovered, Rect};
 use std::collections::BTreeMap;
 
@@ -171,8 +171,8 @@ impl Check for Grid {
                     Some((p, outside)) => (
                         p,
                         format!(
-                            "; the nearest crossing ({}, {}) leaves {:.4} um2 of it off the pin",
-                            um(p.0), um(p.1), outside as f64 / 1e8
+                            "; the nearest crossing ({}, {}) leaves {} um2 of it off the pin",
+                            um(p.0), um(p.1), um2(outside)
                         ),
                     ),
                     None => (centre, String::new()),

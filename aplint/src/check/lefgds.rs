@@ -1,7 +1,7 @@
 // ------------------------------------------------------------
 // lefgds.rs: the LEF abstract against the GDS layout
 // ------------------------------------------------------------
-use crate::cell::{um, Cell, Check, Context, Outcome};
+use crate::cell::{um, um2, Cell, Check, Context, Outcome};
 use crate::geom::{area, uncovered, Rect};
 use crate::nets::{self, Nets};
 use crate::techlef::LayerType;
@@ -10,10 +10,6 @@ use std::collections::{BTreeMap, BTreeSet};
 pub struct LefGds;
 
 const NAME: &str = "lef";
-
-fn um2(a: i128) -> String {
-    format!("{:.4}", a as f64 / 1e8)
-}
 
 impl Check for LefGds {
     fn name(&self) -> &'static str {

@@ -1,0 +1,129 @@
+// ------------------------------------------------------------
+// library.rs: aplint on FA_X1 and the kit, against hand counts
+// ------------------------------------------------------------
+use serde_json::Value;
+use std::path::PathBuf;
+use std::process::Command;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..")
+}
+
+fn kit() -> PathBuf {
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit's folder");
+    PathBuf::from(pdk).join("sky130A/libs.ref/sky130_fd_sc_hd")
+}
+
+// FA_X1 as make builds it: the built GDS and the committed LEF
+fn fa_x1() -> (PathBuf, PathBuf) {
+    let gds = root().join("build/gds/FA_X1.gds");
+    assert!(gds.is_file(), "{} is missing: run make cells first", gds.display());
+    (gds, root().join("lef/FA_X1.lef"))
+}
+
+fn report(tag: &str, gds: &PathBuf, lef: &PathBuf, extra: &[&str]) -> (i32, Value) {
+    let out = std::env::temp_dir().join(format!("aplint-library-{}-{}.json", tag, std::process::id()));
+    let status = Command::new(env!("CARGO_BIN_EXE_aplint"))
+        .current_dir(root())
+        .args(["check", "--spec", "spec/arith.toml", "--gds"])
+        .arg(gds)
+        .arg("--lef")
+        .arg(lef)
+        .arg("--report")
+        .arg(&out)
+        .args(extra)
+        .output()
+        .expect("aplint runs");
+    let json: Value = serde_json::from_str(&std::fs::read_to_string(&out).expect("a report")).expect("JSON");
+    let _ = std::fs::remove_file(&out);
+    (status.status.code().unwrap_or(-1), json)
+}
+
+fn check<'a>(json: &'a Value, cell: &str, name: &str) -> &'a Value {
+    json["cells"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|c| c["cell"] == cell)
+        .unwrap_or_else(|| panic!("no cell {}", cell))["checks"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .find(|k| k["check"] == name)
+        .unwrap_or_else(|| panic!("no check {}", name))
+}
+
+#[test]
+fn fa_x1_passes_both_checks() {
+    let (gds, lef) = fa_x1();
+    let (code, json) = report("fa", &gds, &lef, &[]);
+    assert_eq!(code, 0, "{}", json);
+    assert_eq!(json["cells"][0]["verdict"], "pass");
+}
+
+// Hand count from lef/FA_X1.lef. COUT's li1 spans x 0.605 to 0.825 only in
+// RECT 0.605 0.400 0.825 0.620, so a 0.17 um square fits on column 0.69
+// alone and there only for y 0.485 to 0.535: row 0.51, one crossing. A's
+// met1 is 0.26 um tall only in its block 1.45 to 1.77 by 0.72 to 0.98,
+// exactly M1M2_PR's met1 part at (1.61, 0.85): one crossing.
+#[test]
+fn fa_x1_lattice_points_match_the_hand_count() {
+    let (gds, lef) = fa_x1();
+    let (_, json) = report("fa-grid", &gds, &lef, &["--only", "grid"]);
+    let figures = &check(&json, "FA_X1", "grid")["figures"];
+    assert_eq!(figures["COUT.lattice_points"], 1.0);
+    assert_eq!(figures["A.lattice_points"], 1.0);
+}
+
+// Hand count from the kit's LEF. a2111oi_1 A2 is RECT 2.905 1.020 3.540
+// 1.290 and RECT 2.905 0.350 3.090 1.020. Column 2.99 (2.905 to 3.075)
+// fits both, so y runs 0.435 to 1.205: rows 0.51, 0.85 and 1.19. Column
+// 3.45 (3.365 to 3.535) fits the upper one only, y 1.105 to 1.205: row
+// 1.19. Four crossings. C1 is RECT 1.435 1.050 1.770 2.455: column 1.61
+// only, rows 1.19 to 2.21, four crossings.
+#[test]
+fn a_kit_pin_matches_the_hand_count() {
+    let k = kit();
+    let (_, json) = report(
+        "kit-grid",
+        &k.join("gds/sky130_fd_sc_hd.gds"),
+        &k.join("lef/sky130_fd_sc_hd.lef"),
+        &["--only", "grid", "--list"],
+    );
+    let figures = &check(&json, "sky130_fd_sc_hd__a2111oi_1", "grid")["figures"];
+    assert_eq!(figures["A2.lattice_points"], 4.0);
+    assert_eq!(figures["C1.lattice_points"], 4.0);
+}
+
+// design review R5: body pins on nwell and pwell are found through the map
+#[test]
+fn body_pins_give_no_finding() {
+    let (gds, lef) = fa_x1();
+    let (_, json) = report("fa-lef", &gds, &lef, &["--only", "lef"]);
+    assert_eq!(check(&json, "FA_X1", "lef")["findings"].as_array().unwrap().len(), 0);
+
+    let k = kit();
+    let (_, json) = report(
+        "kit-lef",
+        &k.join("gds/sky130_fd_sc_hd.gds"),
+        &k.join("lef/sky130_fd_sc_hd.lef"),
+        &["--only", "lef", "--list"],
+    );
+    for cell in ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"] {
+        let findings = check(&json, cell, "lef")["findings"].as_array().unwrap().clone();
+        assert!(findings.is_empty(), "{}: {:?}", cell, findings);
+    }
+}
+
+#[test]
+fn the_kit_list_reads_every_cell() {
+    let k = kit();
+    let (code, json) = report(
+        "kit",
+        &k.join("gds/sky130_fd_sc_hd.gds"),
+        &k.join("lef/sky130_fd_sc_hd.lef"),
+        &["--list"],
+    );
+    assert_eq!(code, 0);
+    assert_eq!(json["cells"].as_array().unwrap().len(), 437);
+}

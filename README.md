@@ -12,16 +12,19 @@ copies of them must fail it.
 ## Set-up
 
 The machine needs the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`),
-Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys and `signoff`, the machine's
+Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys, Rust (cargo, with
+`RUSTUP_HOME` set where the toolchain lies) and `signoff`, the machine's
 sign-off command. Two commands build and test everything:
 
-    make          # every cell: layout, GDS, LEF and extracted netlist
-    make check    # tests, the open items, then signoff run signoff/arith.toml
+    make          # aplint, every cell (layout, GDS, LEF, extracted netlist), aplint on the library
+    make check    # tests, the kit list, the open items, then signoff run signoff/arith.toml
 
 `make check` is the test command that CI runs (`.ci/run` installs what it
-needs and calls it). It runs the tests of the project's own studies, prints
-the open items and runs `signoff run signoff/arith.toml` whole, and its last
-line is signoff's verdict. Only a last line of
+needs and calls it). It runs aplint on the library (a failing cell stops it),
+aplint's own tests and the tests of the project's studies and faults, lists
+the kit's cells with aplint (`make kit-list`, not gated), prints the open
+items and runs `signoff run signoff/arith.toml` whole, and its last line is
+signoff's verdict. Only a last line of
 `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending` with its reason.
 
@@ -29,10 +32,12 @@ everything that failed is listed in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
+| aplint/ | the Rust crate of aplint, the library checker (doc/aplint.rst is its manual) |
+| spec/ | aplint's specification file of the arith library |
 | cells/ | Magic Tcl layout and hand-written schematic of each cell, shared Tcl procedures in cells/lib, and the pre-layout sizing study of FA_X1 (`make sizing`) |
 | lef/, verilog/ | committed views, each equal to its rebuilt copy |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
-| tests/ | tests of the sizing study, and the hand-written deck in tests/cases that checks it by a second simulation |
-| doc/ | datasheet and the design review table |
+| tests/ | tests of the sizing study, of aplint's reports and of the fault margins; tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
+| doc/ | datasheet, aplint manual, the kit list summary and the design review table |
 
 Build output goes to build/ and is never committed.
