@@ -65,7 +65,8 @@ fn fa_x1_passes_both_checks() {
 // RECT 0.605 0.400 0.825 0.620, so a 0.17 um square fits on column 0.69
 // alone and there only for y 0.485 to 0.535: row 0.51, one crossing. A's
 // met1 is 0.26 um tall only in its block 1.45 to 1.77 by 0.72 to 0.98,
-// exactly M1M2_PR's met1 part at (1.61, 0.85): one crossing.
+// exactly M1M2_PR's met1 part at (1.61, 0.85): one crossing. SIZE 12.42
+// over the 0.46 um site is 27 sites.
 #[test]
 fn fa_x1_lattice_points_match_the_hand_count() {
     let (gds, lef) = fa_x1();
@@ -73,6 +74,7 @@ fn fa_x1_lattice_points_match_the_hand_count() {
     let figures = &check(&json, "FA_X1", "grid")["figures"];
     assert_eq!(figures["COUT.lattice_points"], 1.0);
     assert_eq!(figures["A.lattice_points"], 1.0);
+    assert_eq!(figures["sites"], 27.0);
 }
 
 // Hand count from the kit's LEF. a2111oi_1 A2 is RECT 2.905 1.020 3.540
