@@ -30,16 +30,14 @@ pub struct Nets {
     // labels that touch no shape of their layer
     pub floating: Vec<Label>,
     pub substrate: usize,
+    // the n-well and any other drawn well, the substrate aside
+    pub wells: Vec<Rect>,
 }
 
 pub const POLY: &str = "poly";
 pub const TAP: &str = "tap";
 
 impl Nets {
-    pub fn rects(&self, layer: &str) -> Vec<Rect> {
-        self.layers.get(layer).map(|l| l.rects.clone()).unwrap_or_default()
-    }
-
     // a layer's shapes on nets that carry the name
     pub fn named(&self, layer: &str, name: &str) -> Vec<Rect> {
         let l = match self.layers.get(layer) {
@@ -213,6 +211,7 @@ pub fn build(cell: &GdsCell, ctx: &Context) -> Nets {
         let ids = (*s..*e).map(|i| sets.find(i)).collect();
         nets.layers.insert(name.clone(), LayerNets { rects, nets: ids });
     }
+    nets.wells = wells.iter().map(|&i| all[i]).collect();
     nets.substrate = sets.find(substrate_node);
     nets.names = named;
     nets

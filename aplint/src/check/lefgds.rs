@@ -4,7 +4,6 @@
 use crate::cell::{um, um2, Cell, Check, Context, Outcome};
 use crate::geom::{area, uncovered, Rect};
 use crate::nets::{self, Nets};
-use crate::techlef::LayerType;
 use std::collections::{BTreeMap, BTreeSet};
 
 pub struct LefGds;
@@ -29,11 +28,7 @@ impl Check for LefGds {
         let nets = nets::build(gds, ctx);
         let conductors = nets::conductor_layers(ctx);
         let substrate = &ctx.spec.substrate;
-        let wells: Vec<Rect> = conductors
-            .iter()
-            .filter(|l| *l != substrate && ctx.tech.layer(l).map(|t| t.kind == LayerType::Masterslice).unwrap_or(false))
-            .flat_map(|l| nets.rects(l))
-            .collect();
+        let wells = &nets.wells;
 
         // size against the outline marker
         let (ol, od) = ctx.spec.outline;
@@ -67,9 +62,7 @@ impl Check for LefGds {
         // every LEF pin shape on metal of its own net and layer
         let pin_names: BTreeSet<&str> = lef.pins.iter().map(|p| p.name.as_str()).collect();
         for pin in &lef.pins {
-            let mut layers: Vec<&str> = pin.shapes.iter().map(|(l, _)| l.as_str()).collect();
-            layers.dedup();
-            let layers: BTreeSet<&str> = layers.into_iter().collect();
+            let layers: BTreeSet<&str> = pin.shapes.iter().map(|(l, _)| l.as_str()).collect();
             for layer in layers {
                 if !conductors.iter().any(|c| c == layer) {
                     let at = pin.on(layer).first().map(|r| r.centre()).unwrap_or((0, 0));
@@ -77,7 +70,7 @@ impl Check for LefGds {
                     continue;
                 }
                 if layer == substrate.as_str() {
-                    self.substrate_pin(cell, &nets, &wells, pin, layer, &mut out);
+                    self.substrate_pin(cell, &nets, wells, pin, layer, &mut out);
                     continue;
                 }
                 let own = nets.named(layer, &pin.name);
