@@ -4,7 +4,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/arith.toml
-CELLS    := FA_X1
+CELLS    := FA_X1 CMP42_X1 SRBA_X1P
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
@@ -17,7 +17,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 APLINT  := build/target/release/aplint
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all cells extract aplint lint kit-list sizing test signoff check clean
+.PHONY: all cells extract aplint lint kit-list sizing models test signoff check clean
 .DELETE_ON_ERROR:
 
 all: aplint cells extract lint
@@ -78,8 +78,18 @@ kit-list: $(APLINT)
 # ------------------------------------------------------------
 # Design studies
 # ------------------------------------------------------------
+# pre-layout sizing of each cell on its schematic; each prints the table
+# that cells/CELL/sizing.txt holds
 sizing:
 	python3 cells/FA_X1/sizing.py
+	python3 cells/CMP42_X1/sizing.py
+	python3 cells/SRBA_X1P/sizing.py
+
+# ------------------------------------------------------------
+# Functional models against the equations, every input vector
+# ------------------------------------------------------------
+models:
+	bash tests/models/run.sh
 
 # ------------------------------------------------------------
 # Tests of the project's own studies and measurements
@@ -94,7 +104,7 @@ test: $(APLINT) cells
 signoff: all
 	signoff run $(CONFIG)
 
-check: all test kit-list
+check: all models test kit-list
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG)"

@@ -14,10 +14,39 @@ schematic is written by hand.
 
 A pfet finger can be at most 1.0 um tall under the row's rails and wells,
 and the smallest modelled nfet_01v8 is 0.42 um wide. A single 1.0 um finger
-is too weak for a 0.42 um nfet at 0.15 um, so the arith cells give the
+is too weak for a 0.42 um nfet at 0.15 um, so the arith cells mostly give the
 nfets of their inner stages a longer channel instead of folding every
 pull-up into two fingers. The longer channel adds input capacitance and
-width. A folded layout has not been drawn.
+width. Where a stage drives an output pin beside an inverter, as in
+SRBA_X1P, its pull-up is folded into two fingers so that both outputs have
+the same drive.
+
+The cells of this datasheet are listed below beside the maximum width of the
+specification and the kit reference that they are measured against.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Width (sites)
+     - Maximum (sites)
+     - Kit reference (sites)
+   * - FA_X1
+     - full adder
+     - 27
+     - 32
+     - sky130_fd_sc_hd__fa_1 (16)
+   * - CMP42_X1
+     - 4:2 compressor
+     - 53
+     - 56
+     - two sky130_fd_sc_hd__fa_1 (32)
+   * - SRBA_X1P
+     - simplified redundant-binary digit
+     - 14
+     - 24
+     - sky130_fd_sc_hd__xor2_1 and or2_1 (12)
 
 2. FA_X1 full adder
 -------------------
@@ -195,3 +224,269 @@ abutment, lvs, pex, lef, original and rebuilt.
 
 Delay, balance, skew and energy after extraction, the Liberty views and the
 cell's place in the routed block are open items, listed in signoff/pending.
+
+3. CMP42_X1 4:2 compressor
+--------------------------
+
+3.1 Function
+~~~~~~~~~~~~
+
+CMP42_X1 reduces four bits and a carry in to a sum and two carries of twice
+the weight, so X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT). With
+t = X1 ^ X2 ^ X3 ^ X4, SUM = t ^ CIN, CARRY = t ? CIN : X4 and
+COUT = maj(X1, X2, X3). COUT does not depend on CIN, so a row of compressors,
+each taking its CIN from the COUT of the digit below, has no carry chain.
+The kit reference is two sky130_fd_sc_hd__fa_1.
+
+3.2 Pins
+~~~~~~~~
+
+The pins are listed below, with the lattice point that each holds as in
+Section 2.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Lattice point (um)
+   * - X1
+     - input
+     - met1 track at y = 0.84
+     - (1.61, 0.85)
+   * - X2
+     - input
+     - met1 track at y = 1.165
+     - (3.91, 1.19)
+   * - X3
+     - input
+     - met1 track at y = 1.49
+     - (5.29, 1.53)
+   * - X4
+     - input
+     - met1 track at y = 0.84
+     - (13.57, 0.85)
+   * - CIN
+     - input
+     - met1 track at y = 1.165
+     - (22.77, 1.19)
+   * - CARRY
+     - output
+     - li1
+     - (12.65, 0.51)
+   * - COUT
+     - output
+     - li1
+     - (0.69, 0.51)
+   * - SUM
+     - output
+     - li1
+     - (23.69, 0.51)
+   * - VPWR, VGND
+     - supply
+     - met1 and li1 rails
+     -
+   * - VPB, VNB
+     - body
+     - nwell, pwell
+     -
+
+3.3 Circuit
+~~~~~~~~~~~
+
+CMP42_X1 is two mirror adders of the FA_X1 circuit of Section 2.3. The first
+adds X1, X2 and X3 and gives COUT and s1 = X1 ^ X2 ^ X3. The second adds X4,
+CIN and s1 and gives SUM and CARRY = maj(X4, CIN, s1), which equals
+t ? CIN : X4 because t = s1 ^ X4. s1 settles last, so it drives the devices
+that FA_X1 gives to CIN, next to the outputs of both stages. The cell holds
+60 devices with the sizes of Section 2.3.
+
+A compressor of exclusive-or and multiplexer gates would reach SUM in four
+stages instead of six. In static complementary CMOS every exclusive-or level
+then needs both polarities of its inputs, which comes to about 95 devices on
+about 49 gate columns. At the contacted pitch of 0.55 to 0.63 um that the
+balanced nfet lengths set (Section 2.5), that is 27 to 31 um or 59 to 67
+sites by hand count, above the limit of 56, so that structure was not drawn.
+
+3.4 Sizing
+~~~~~~~~~~
+
+CMP42_TABLE
+
+3.5 Layout
+~~~~~~~~~~
+
+CMP42_X1 is 53 sites wide (24.38 um), an area of 66.31 um², against 32 sites
+and 40.04 um² for two fa_1, which is 1.66 times the kit reference and within
+the specification's limit of 56 sites. Both adders are drawn by the shared
+procedure of cells/lib/mirror_adder.tcl, the second 12.17 um to the right of
+the first. s1 leaves the first adder's SUM link in li1 below the pfets and
+rises in met1 between the adders to the second adder's CIN track, which is
+extended to meet it. CARRY and COUT are li1 pins as FA_X1's COUT is.
+
+3.6 Sign-off figures
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of ``signoff run signoff/arith.toml``
+(signoff 1.6c) on the layout of this landing, in which CMP42_X1 passed drc,
+abutment, lvs, pex, lef, original and rebuilt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - CMP42_X1.area_um2
+     - 66.31
+   * - CMP42_X1.wiring_fF (extracted wiring capacitance)
+     - 35.07
+   * - cmp42_x1_area_to_kit
+     - 1.66
+
+4. SRBA_X1P simplified redundant-binary digit
+---------------------------------------------
+
+4.1 Function
+~~~~~~~~~~~~
+
+SRBA_X1P adds two positive bits into one redundant-binary digit.
+SN = A ^ B is the negative bit of the digit and CP = A | B is the carry that
+becomes the positive bit of the digit above, so A + B = 2 CP - SN. Both
+outputs are two stages from the inputs and arrive together, which is what
+sets SRBA_X1P apart from SRBA_X1, where CP follows SN. The kit reference is
+sky130_fd_sc_hd__xor2_1 beside sky130_fd_sc_hd__or2_1.
+
+4.2 Pins
+~~~~~~~~
+
+The pins are listed below. A and CP are li1 only. B and SN also run in met1
+inside the cell, so each holds a lattice point on met1 as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Lattice point (um)
+   * - A
+     - input
+     - li1 pad
+     - (2.53, 1.19)
+   * - B
+     - input
+     - li1 pad, met1 track at y = 1.49
+     - (0.69, 1.19) on li1, (2.07, 1.53) on met1
+   * - CP
+     - output
+     - li1
+     - (5.75, 0.51)
+   * - SN
+     - output
+     - li1, met1 track at y = 0.495
+     - (4.37, 0.51) on li1, (3.45, 0.51) on met1
+   * - VPWR, VGND
+     - supply
+     - met1 and li1 rails
+     -
+   * - VPB, VNB
+     - body
+     - nwell, pwell
+     -
+
+4.3 Circuit
+~~~~~~~~~~~
+
+A shared stage makes nr = !(A | B). The SN gate is an and-or-invert,
+SN = !(A & B | nr), and CP = !nr is an inverter beside it. The SN gate
+drives its output through two devices in series in both networks, so each of
+its pfets is folded into two 1.0 um fingers, and the CP inverter is sized to
+the same drive. Both outputs then slow down alike under load. The nfets of
+the nr stage work against two pfets in series and take a long channel. The
+cell holds 15 devices, whose sizes are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Count
+     - W (um)
+     - L (um)
+   * - nr stage nfets (A, B)
+     - 2
+     - 0.42
+     - 0.65
+   * - nr stage pfets, in series
+     - 2
+     - 1.0
+     - 0.15
+   * - SN gate A-B stack nfets
+     - 2
+     - 0.58
+     - 0.15
+   * - SN gate nr nfet, CP inverter nfet
+     - 2
+     - 0.42
+     - 0.25
+   * - SN gate pfets, two fingers on each of A, B and nr
+     - 6
+     - 1.0
+     - 0.15
+   * - CP inverter pfet
+     - 1
+     - 1.0
+     - 0.15
+
+4.4 Sizing
+~~~~~~~~~~
+
+The sizes were chosen on the schematic before layout by
+``python3 cells/SRBA_X1P/sizing.py`` (part of ``make sizing``), whose whole
+table is in cells/SRBA_X1P/sizing.txt. The study runs on the shared arc study
+cells/lib/study.py under the conditions of Section 2.4, with every output
+loaded alike. It also measures the skew of Section 6.3 of the specification,
+for each input the difference of its slowest delays to SN and CP over the
+larger, at every point.
+
+A first schematic drove SN from a gate with one pfet finger a device and CP
+from an inverter of 0.55 um and two 0.84 um fingers. Its skew reached 0.68 at
+the largest load at tt_025C_1v80 (SN 2477 ps against CP 786 ps from B), in a
+run of the same study on that schematic, which is not kept. The inverter was
+therefore matched to the gate's drive. The study then varies the channel
+length of the nr stage nfets, the width of the A-B stack and the channel
+length of the two single nfets that pull SN and CP down.
+
+SKEW_AND_RATIO_TABLE
+
+4.5 Layout
+~~~~~~~~~~
+
+SRBA_X1P is 14 sites wide (6.44 um), an area of 17.52 um², against 12 sites
+and 15.01 um² for xor2_1 and or2_1 together, which is 1.17 times the kit
+reference and within the specification's limit of 24 sites. One pfet
+diffusion runs across the cell over four nfet islands, from left to right
+the nr stage, the A-B stack, the nr nfet of the SN gate and the CP inverter.
+The pfet-only fingers of the SN gate stand over the gaps between the islands.
+The three A gates are joined in poly, and the B gates, nr and the inner
+pfet node each run on a met1 track. The two nfet drains of SN are joined on
+a met1 track below the B and nr tracks.
+
+4.6 Sign-off figures
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of ``signoff run signoff/arith.toml``
+(signoff 1.6c) on the layout of this landing, in which SRBA_X1P passed drc,
+abutment, lvs, pex, lef, original and rebuilt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - SRBA_X1P.area_um2
+     - 17.52
+   * - SRBA_X1P.wiring_fF (extracted wiring capacitance)
+     - 8.11
+   * - srba_x1p_area_to_kit
+     - 1.17

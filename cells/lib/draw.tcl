@@ -113,6 +113,50 @@ proc mcon {x y} {
 }
 
 # ------------------------------------------------------------
+# Contacts, links and tracks
+# ------------------------------------------------------------
+proc after {x step} {
+    return [expr {$x + $step}]
+}
+
+# fork bars join finger pairs in the middle band
+proc fork {xa xb} {
+    rect poly [expr {$xa - 0.075}] 0.995 [expr {$xb + 0.075}] 1.145
+}
+
+# supply contacts run to the rails in li1
+proc supply_n {x ys} {
+    diffusion_contacts n $x $ys
+    set top [expr {[lindex $ys end] + 0.165}]
+    vbar locali $x 0.17 0 $top
+}
+proc supply_p {x ys} {
+    diffusion_contacts p $x $ys
+    set bottom [expr {[lindex $ys 0] - 0.165}]
+    vbar locali $x 0.17 $bottom 2.72
+}
+# signal contacts keep their li1 inside the diffusion band
+proc signal {kind x ys} {
+    diffusion_contacts $kind $x $ys
+    vbar locali $x 0.17 [expr {[lindex $ys 0] - 0.165}] [expr {[lindex $ys end] + 0.165}]
+}
+# a node whose nfet and pfet sides join in li1 across the middle band
+proc link {x nys pys} {
+    diffusion_contacts n $x $nys
+    diffusion_contacts p $x $pys
+    vbar locali $x 0.17 [expr {[lindex $nys 0] - 0.165}] [expr {[lindex $pys end] + 0.165}]
+}
+
+# landing: 0.29 along the track, 0.23 across it
+proc landing {x y} {
+    mcon $x $y
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+proc track {y xa xb} {
+    hbar metal1 $y 0.14 $xa $xb
+}
+
+# ------------------------------------------------------------
 # Rails, wells and implants
 # ------------------------------------------------------------
 proc rails {width} {
@@ -164,6 +208,67 @@ proc pin {name layer x1 y1 x2 y2 index use direction} {
     port make $index
     port use $use
     port class $direction
+}
+
+# ------------------------------------------------------------
+# Pin columns
+# ------------------------------------------------------------
+# Each met1 input takes the met1 part of M1M2_PR (0.32 by 0.26) at its
+# lattice row, on the column nearest its track whose block keeps 0.14 um from
+# every other net's track and landing, and its track is extended to that
+# column.
+proc lattice {width} {
+    set columns {}
+    for {set i 0} {0.23 + 0.46 * $i < $width} {incr i} {
+        lappend columns [expr {0.23 + 0.46 * $i}]
+    }
+    return $columns
+}
+
+# intervals of x that a block centred there would come too close to
+proc near {xs reach} {
+    set spans {}
+    foreach x $xs { lappend spans [list [expr {$x - $reach}] [expr {$x + $reach}]] }
+    return $spans
+}
+proc along {xa xb reach} {
+    return [list [list [expr {$xa - $reach}] [expr {$xb + $reach}]]]
+}
+# a block may overlap a landing of its own net, but not leave a notch beside it
+proc beside {xs} {
+    set spans {}
+    foreach x $xs {
+        lappend spans [list [expr {$x - 0.445}] [expr {$x - 0.305}]]
+        lappend spans [list [expr {$x + 0.305}] [expr {$x + 0.445}]]
+    }
+    return $spans
+}
+# another pin's block: too near it, or beyond it so that the extension of
+# the track would pass over it
+proc around {block lo hi} {
+    set spans [near [list $block] 0.46]
+    if {$block < $lo} { lappend spans [list -100 [expr {$block + 0.46}]] }
+    if {$block > $hi} { lappend spans [list [expr {$block - 0.46}] 100] }
+    return $spans
+}
+proc pin_column {lattice prefer spans} {
+    set best ""
+    foreach x $lattice {
+        set free 1
+        foreach span $spans {
+            if {$x > [lindex $span 0] + 1e-6 && $x < [lindex $span 1] - 1e-6} { set free 0 }
+        }
+        if {$free && ($best eq "" || abs($x - $prefer) < abs($best - $prefer) - 1e-6)} { set best $x }
+    }
+    if {$best eq ""} { error "no routing column holds a pin block clear of $spans" }
+    return $best
+}
+proc via_block {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc pin_block {column y track lo hi} {
+    via_block $column $y
+    track $track [expr {min($column, $lo)}] [expr {max($column, $hi)}]
 }
 
 # ------------------------------------------------------------

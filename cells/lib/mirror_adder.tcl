@@ -1,0 +1,239 @@
+# ------------------------------------------------------------
+# mirror_adder.tcl: mirror full adder body
+# ------------------------------------------------------------
+
+# ------------------------------------------------------------
+# Vertical plan (um)
+# ------------------------------------------------------------
+# nfet 0.42 in the mirror stages and 0.55 in the inverters; pfet 1.0 in the
+# mirror stages and two fingers of 0.84 in the inverters
+set n_lo      0.235
+set n_hi      0.655
+set n_hi_inv  0.785
+set p_lo      1.485
+set p_lo_inv  1.645
+set p_hi      2.485
+set pad_y     1.16
+
+# diffusion contact rows
+set n_cut     0.42
+set n_cuts_inv {0.51}
+set p_cuts    {1.91 2.25}
+
+# met1 tracks: inner links, the three inputs, inner links
+set m_n       0.495
+set m_a       0.84
+set m_b       1.165
+set m_c       1.49
+set m_p       1.86
+set m_p2      2.185
+
+# ------------------------------------------------------------
+# Pitches (um)
+# ------------------------------------------------------------
+# Mirror-stage nfets take a longer channel than the inverters so that their
+# pull-down matches a single 1.0 um pfet finger.
+set ln        0.35
+
+# centre to centre: contact to gate, link to a gate with a pad, gate to gate
+# across an uncontacted node, and contact to contact across a diffusion gap
+set cg   [expr {max(0.24, 0.14 + $ln / 2.0)}]
+set lg   [expr {max(0.34, $cg)}]
+set gg   [expr {max(0.48, 0.21 + $ln)}]
+set gap  0.52
+
+# ------------------------------------------------------------
+# Adder body
+# ------------------------------------------------------------
+# Draws one adder with its COUT inverter's outer contact at x0 and keeps its
+# columns in the global array of the given name. Inputs A, B and CIN run on
+# the met1 tracks m_a, m_b and m_c; COUT and SUM are the li1 links at
+# columns i1_c1 and i4_c1.
+proc mirror_adder {name x0} {
+    upvar #0 $name c
+    global n_lo n_hi n_hi_inv p_lo p_lo_inv p_hi pad_y n_cut n_cuts_inv p_cuts
+    global m_n m_a m_b m_c m_p m_p2 ln cg lg gg gap
+
+    # COUT inverter: VDD | Cb | COUT | Cb | VDD/GND
+    set c(i1_c0) $x0
+    set c(i1_g0) [after $c(i1_c0) 0.24]
+    set c(i1_c1) [after $c(i1_g0) 0.24]
+    set c(i1_g1) [after $c(i1_c1) 0.34]
+    set c(i1_c2) [after $c(i1_g1) 0.24]
+    # carry, first island: Cb | B | n1 | A | GND | A | n2 | B | GND
+    set c(x_c0) [after $c(i1_c2) $gap]
+    set c(x_g0) [after $c(x_c0)  $lg]
+    set c(x_g1) [after $c(x_g0)  $gg]
+    set c(x_c2) [after $c(x_g1)  $cg]
+    set c(x_g2) [after $c(x_c2)  $cg]
+    set c(x_c3) [after $c(x_g2)  $cg]
+    set c(x_g3) [after $c(x_c3)  $cg]
+    set c(x_c4) [after $c(x_g3)  $cg]
+    # carry, second island: n2 | CIN | Cb
+    set c(y_c0) [after $c(x_c4)  $gap]
+    set c(y_g0) [after $c(y_c0)  $cg]
+    set c(y_c1) [after $c(y_g0)  $lg]
+    # sum: n3 | Cb | Sb | CIN | n4 | B | n5 | A | GND | A | n3 | B | GND | CIN | n3
+    set c(s_c0) [after $c(y_c1)  $gap]
+    set c(s_g0) [after $c(s_c0)  $cg]
+    set c(s_c1) [after $c(s_g0)  $lg]
+    set c(s_g1) [after $c(s_c1)  $lg]
+    set c(s_g2) [after $c(s_g1)  $gg]
+    set c(s_g3) [after $c(s_g2)  $gg]
+    set c(s_c4) [after $c(s_g3)  $cg]
+    set c(s_g4) [after $c(s_c4)  $cg]
+    set c(s_c5) [after $c(s_g4)  $cg]
+    set c(s_g5) [after $c(s_c5)  $cg]
+    set c(s_c6) [after $c(s_g5)  $cg]
+    set c(s_g6) [after $c(s_c6)  $cg]
+    set c(s_c7) [after $c(s_g6)  $cg]
+    # SUM inverter: VDD/GND | Sb | SUM | Sb | VDD
+    set c(i4_c0) [after $c(s_c7)  $gap]
+    set c(i4_g0) [after $c(i4_c0) 0.24]
+    set c(i4_c1) [after $c(i4_g0) 0.34]
+    set c(i4_g1) [after $c(i4_c1) 0.24]
+    set c(i4_c2) [after $c(i4_g1) 0.24]
+
+    # ------------------------------------------------------------
+    # Diffusion
+    # ------------------------------------------------------------
+    set e 0.125
+    diffusion p [expr {$c(i1_c0) - $e}] $p_lo_inv [expr {$c(i1_c2) + $e}] $p_hi
+    diffusion n [expr {$c(i1_c1) - $e}] $n_lo [expr {$c(i1_c2) + $e}] $n_hi_inv
+    diffusion p [expr {$c(x_c0) - $e}] $p_lo [expr {$c(x_c4) + $e}] $p_hi
+    diffusion n [expr {$c(x_c0) - $e}] $n_lo [expr {$c(x_c4) + $e}] $n_hi
+    diffusion p [expr {$c(y_c0) - $e}] $p_lo [expr {$c(y_c1) + $e}] $p_hi
+    diffusion n [expr {$c(y_c0) - $e}] $n_lo [expr {$c(y_c1) + $e}] $n_hi
+    diffusion p [expr {$c(s_c0) - $e}] $p_lo [expr {$c(s_c7) + $e}] $p_hi
+    diffusion n [expr {$c(s_c0) - $e}] $n_lo [expr {$c(s_c7) + $e}] $n_hi
+    diffusion p [expr {$c(i4_c0) - $e}] $p_lo_inv [expr {$c(i4_c2) + $e}] $p_hi
+    diffusion n [expr {$c(i4_c0) - $e}] $n_lo [expr {$c(i4_c1) + $e}] $n_hi_inv
+
+    # ------------------------------------------------------------
+    # Poly: full columns cross both diffusions
+    # ------------------------------------------------------------
+    set poly_bot [expr {$n_lo - 0.13}]
+    set poly_top [expr {$p_hi + 0.13}]
+    foreach x [list $c(x_g0) $c(x_g1) $c(x_g2) $c(x_g3) $c(y_g0) \
+                   $c(s_g0) $c(s_g1) $c(s_g2) $c(s_g3) $c(s_g4) $c(s_g5) $c(s_g6)] {
+        poly_column $x $poly_bot $poly_top
+        gates_on n $x $n_lo $n_hi $ln
+        gates_on p $x $p_lo $p_hi
+    }
+
+    # inverter fingers: one over both diffusions, one over the pfet only
+    foreach x [list $c(i1_g1) $c(i4_g0)] {
+        poly_column $x $poly_bot $poly_top
+        gates_on n $x $n_lo $n_hi_inv
+        gates_on p $x $p_lo_inv $p_hi
+    }
+    foreach x [list $c(i1_g0) $c(i4_g1)] {
+        poly_column $x 0.995 $poly_top
+        gates_on p $x $p_lo_inv $p_hi
+    }
+
+
+    # fork bars join finger pairs in the middle band
+    fork $c(i1_g0) $c(i1_g1)
+    fork $c(i4_g0) $c(i4_g1)
+    fork $c(x_g1)  $c(x_g2)
+    fork $c(s_g3)  $c(s_g4)
+
+    # poly contacts: one pad a gate net and finger group
+    foreach x [list $c(i1_g1) $c(x_g0) $c(x_g1) $c(x_g3) $c(y_g0) \
+                   $c(s_g0) $c(s_g1) $c(s_g2) $c(s_g3) $c(s_g5) $c(s_g6) $c(i4_g0)] {
+        poly_pad $x $pad_y
+    }
+
+    # ------------------------------------------------------------
+    # Diffusion contacts
+    # ------------------------------------------------------------
+    supply_p $c(i1_c0) $p_cuts
+    link     $c(i1_c1) $n_cuts_inv $p_cuts
+    supply_n $c(i1_c2) $n_cut
+    supply_p $c(i1_c2) $p_cuts
+
+    link     $c(x_c0) $n_cut $p_cuts
+    supply_n $c(x_c2) $n_cut
+    supply_p $c(x_c2) $p_cuts
+    signal n $c(x_c3) $n_cut
+    signal p $c(x_c3) $p_cuts
+    supply_n $c(x_c4) $n_cut
+    supply_p $c(x_c4) $p_cuts
+
+    signal n $c(y_c0) $n_cut
+    signal p $c(y_c0) $p_cuts
+    link     $c(y_c1) $n_cut $p_cuts
+
+    signal n $c(s_c0) $n_cut
+    signal p $c(s_c0) $p_cuts
+    link     $c(s_c1) $n_cut $p_cuts
+    supply_n $c(s_c4) $n_cut
+    supply_p $c(s_c4) $p_cuts
+    signal n $c(s_c5) $n_cut
+    signal p $c(s_c5) $p_cuts
+    supply_n $c(s_c6) $n_cut
+    supply_p $c(s_c6) $p_cuts
+    signal n $c(s_c7) $n_cut
+    signal p $c(s_c7) $p_cuts
+
+    supply_n $c(i4_c0) $n_cut
+    supply_p $c(i4_c0) $p_cuts
+    link     $c(i4_c1) $n_cuts_inv $p_cuts
+    supply_p $c(i4_c2) $p_cuts
+
+    # ------------------------------------------------------------
+    # li1 on the poly pads
+    # ------------------------------------------------------------
+    # A pads reach down to the A track, CIN pads up to the CIN track
+    foreach x [list $c(x_g1) $c(s_g3)] {
+        vbar locali $x 0.17 0.755 1.325
+    }
+    foreach x [list $c(x_g0) $c(x_g3) $c(s_g2) $c(s_g5) $c(i1_g1) $c(s_g0) $c(i4_g0)] {
+        vbar locali $x 0.17 0.995 1.325
+    }
+    foreach x [list $c(y_g0) $c(s_g1) $c(s_g6)] {
+        vbar locali $x 0.17 0.995 1.575
+    }
+
+    # Cb reaches its inverter and sum gates along the pad row in li1
+    hbar locali $pad_y 0.17 $c(i1_g1) $c(x_c0)
+    hbar locali $pad_y 0.17 $c(y_c1) $c(s_g0)
+
+    # ------------------------------------------------------------
+    # met1
+    # ------------------------------------------------------------
+    # A, B and CIN
+    foreach x [list $c(x_g1) $c(s_g3)] { landing $x $m_a }
+    track $m_a $c(x_g1) $c(s_g3)
+    foreach x [list $c(x_g0) $c(x_g3) $c(s_g2) $c(s_g5)] { landing $x $m_b }
+    track $m_b $c(x_g0) $c(s_g5)
+    foreach x [list $c(y_g0) $c(s_g1) $c(s_g6)] { landing $x $m_c }
+    track $m_c $c(y_g0) $c(s_g6)
+
+    # n2 and p2 between the carry islands
+    foreach x [list $c(x_c3) $c(y_c0)] {
+        landing $x $m_n
+        landing $x $m_p
+    }
+    track $m_n $c(x_c3) $c(y_c0)
+    track $m_p $c(x_c3) $c(y_c0)
+
+    # n3 and p3 across the sum island
+    foreach x [list $c(s_c0) $c(s_c5) $c(s_c7)] {
+        landing $x $m_n
+        landing $x $m_p
+    }
+    track $m_n $c(s_c0) $c(s_c7)
+    track $m_p $c(s_c0) $c(s_c7)
+
+    # Cb between the carry islands
+    foreach x [list $c(x_c0) $c(y_c1)] { landing $x $m_p2 }
+    track $m_p2 $c(x_c0) $c(y_c1)
+
+    # Sb from the sum island to its inverter, then down to the pad
+    landing $c(s_c1) $m_p2
+    track $m_p2 $c(s_c1) $c(i4_g0)
+    landing $c(i4_g0) $pad_y
+    vbar metal1 $c(i4_g0) 0.23 $pad_y [expr {$m_p2 + 0.07}]
+}

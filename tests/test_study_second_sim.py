@@ -1,0 +1,291 @@
+# -- test_study_second_sim.py: SRBA_X1P B skew and ratio, second simulation -
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import unittest
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parents[1]
+DECK      = ROOT / "tests/cases/srba_x1p_a_tt.sp"
+TABLE     = ROOT / "cells/SRBA_X1P/sizing.txt"
+SCRIPT    = ROOT / "cells/SRBA_X1P/sizing.py"
+SCHEMATIC = ROOT / "cells/SRBA_X1P/SRBA_X1P.spice"
+WORK      = ROOT / "build/second_sim_srba"
+CORNER    = "tt_025C_1v80"
+VDD       = 1.8
+TOLERANCE = 0.03
+SKEW_GAP  = 0.02
+
+# input and point the deck drives
+INPUT     = "B"
+POINT     = "0.01ns/0.5fF"
+
+# The tt minimum ratio of 0.812 reveals a swapped edge, which would give
+# 1/0.812 = 1.232. SN follows B while A is low, so this arc has one side state.
+RATIO     = "B->SN pos @ 0.01ns/0.5fF"
+
+# SN or CP edge for each (A level, B edge, output) of the deck
+EDGES = {("0", "rise", "SN"): "rise", ("0", "rise", "CP"): "rise",
+         ("0", "fall", "SN"): "fall", ("0", "fall", "CP"): "fall",
+         ("1", "rise", "SN"): "fall", ("1", "fall", "SN"): "rise"}
+
+# CP held high by A at either B edge
+HELD  = {("1", "rise", "CP"), ("1", "fall", "CP")}
+
+
+# ---------------------------------------------------------------------------
+# readers
+# ---------------------------------------------------------------------------
+
+def chosen(text):
+    """Name of the chosen sizing and the text that follows its line."""
+    match = re.search(r"^Chosen: (\S+) \(.*$", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no 'Chosen:' line in {TABLE.name}")
+    return match.group(1), text[match.end():]
+
+
+def table_skew(text):
+    """Skew, its input, point and slowest delays (s) of the chosen sizing at CORNER."""
+    _, rest = chosen(text)
+    match = re.search(rf"^\s+{CORNER} ratio \S+ to \S+, skew (\d+\.\d+) "
+                      rf"\((\w+): SN (\d+) ps, CP (\d+) ps @ (\S+)\)$", rest, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no {CORNER} skew line after 'Chosen:' in {TABLE.name}")
+    skew, pin, sn, cp, point = match.groups()
+    return {"skew": float(skew), "input": pin, "point": point,
+            "SN": float(sn) * 1e-12, "CP": float(cp) * 1e-12}
+
+
+def table_ratio(text):
+    """Least ratio and its arc and point for the chosen sizing at CORNER."""
+    name, _ = chosen(text)
+    match = re.search(rf"^{re.escape(name)}\s+{CORNER}\s+(\d+\.\d+)\s+"
+                      rf"(\S+ (?:pos|neg) @ \S+)\s", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no {CORNER} row for the chosen sizing in {TABLE.name}")
+    return float(match.group(1)), match.group(2)
+
+
+def results(log, tag, expected, count):
+    """count values for each (A level, B edge, output) under tag."""
+    found = {}
+    for line in log.splitlines():
+        if re.match(r"\s*error", line, re.IGNORECASE):
+            raise ValueError(f"ngspice reported '{line.strip()}'")
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        key = tuple(fields[1:4])
+        if len(fields) != 4 + count or key not in expected or key in found:
+            raise ValueError(f"malformed result '{line.strip()}'")
+        try:
+            found[key] = tuple(float(field) for field in fields[4:])
+        except ValueError:
+            raise ValueError(f"malformed result '{line.strip()}'") from None
+    if set(found) != set(expected):
+        raise ValueError(f"{tag} results for {sorted(found)}, expected {sorted(expected)}")
+    return found
+
+
+def load_sizing():
+    spec = importlib.util.spec_from_file_location("srba_sizing", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ---------------------------------------------------------------------------
+# tests
+# ---------------------------------------------------------------------------
+
+class Readers(unittest.TestCase):
+    ROWS = ["r0.65_w0.55_s0.25 tt_025C_1v80  0.811  B->SN pos @ 0.01ns/0.5fF     1.206  "
+            "A->SN pos @ 0.01ns/156.6fF   0.079   0/36 +0.078   236 ps A->SN fall",
+            "r0.65_w0.58_s0.25 ss_100C_1v60  0.797  A->SN neg @ 0.01ns/0.5fF     1.170  "
+            "A->SN pos @ 0.01ns/341fF     0.111   0/36 +0.061   361 ps A->SN rise",
+            "r0.65_w0.58_s0.25 tt_025C_1v80  0.812  B->SN pos @ 0.01ns/0.5fF     1.217  "
+            "B->SN neg @ 0.06ns/156.6fF   0.080   0/36 +0.079   236 ps A->SN fall",
+            "r0.80_w0.58_s0.25 tt_025C_1v80  0.894  A->SN neg @ 0.01ns/0.5fF     1.227  "
+            "A->SN pos @ 0.01ns/156.6fF   0.114   0/36 +0.080   253 ps A->SN rise",
+            "",
+            "Chosen: r0.65_w0.58_s0.25 (nr nfet L 0.65, SN stack nfet W 0.58, SN and CP "
+            "single nfet L 0.25), the least input gate area within 0.03 of the best margin.",
+            "It meets every limit, with margin +0.061 over both corners.",
+            "  tt_025C_1v80 ratio 0.812 to 1.217, skew 0.080 "
+            "(B: SN 162 ps, CP 149 ps @ 0.01ns/0.5fF)",
+            "  ss_100C_1v60 ratio 0.797 to 1.170, skew 0.111 "
+            "(A: SN 275 ps, CP 244 ps @ 0.01ns/0.5fF)",
+            "  tt_025C_1v80 slowest 236 ps at 0.06 ns / 5 fF (A->SN fall), 1374 ps at "
+            "the largest load (A->SN rise)"]
+    TEXT = "\n".join(ROWS)
+
+    def test_table_skew(self):
+        table = table_skew(self.TEXT)
+        self.assertEqual((table["skew"], table["input"], table["point"]), (0.080, "B", POINT))
+        self.assertAlmostEqual(table["SN"], 162e-12)
+        self.assertAlmostEqual(table["CP"], 149e-12)
+
+        for case, broken in (("no choice", self.TEXT.replace("Chosen:", "Nearest:")),
+                             ("no corner", self.TEXT.replace("  tt_025C_1v80 ratio",
+                                                             "  tt ratio")),
+                             ("no delay",  self.TEXT.replace("CP 149 ps", "CP ps"))):
+            with self.subTest(case):
+                self.assertNotEqual(broken, self.TEXT)
+                with self.assertRaises(ValueError):
+                    table_skew(broken)
+
+    def test_table_ratio(self):
+        self.assertEqual(table_ratio(self.TEXT), (0.812, RATIO))
+        self.assertEqual(table_ratio(self.TEXT.replace("Chosen: r0.65", "Chosen: r0.80")),
+                         (0.894, "A->SN neg @ 0.01ns/0.5fF"))
+
+        for case, broken in (("no choice", self.TEXT.replace("Chosen:", "Nearest:")),
+                             ("no row",    self.TEXT.replace("s0.25 tt_025C", "s0.25 tt"))):
+            with self.subTest(case):
+                self.assertNotEqual(broken, self.TEXT)
+                with self.assertRaises(ValueError):
+                    table_ratio(broken)
+
+    def test_log_broken(self):
+        good = ["ARC 0 rise SN 1.31E-10 2.0E-08 1.8",
+                "ARC 0 rise CP 1.27E-10 1.0E-08 1.8",
+                "ARC 0 fall SN 1.62E-10 1.8 -2.5E-05",
+                "ARC 0 fall CP 1.49E-10 1.8 3.7E-08",
+                "ARC 1 rise SN 4.35E-11 1.8 0.00048",
+                "HOLD 1 rise CP 1.76 1.86",
+                "ARC 1 fall SN 4.52E-11 3.8E-08 1.79",
+                "HOLD 1 fall CP 1.75 1.86"]
+        log = "\n".join(good)
+        self.assertEqual(results(log, "ARC", EDGES, 3)[("0", "fall", "SN")],
+                         (1.62e-10, 1.8, -2.5e-05))
+        self.assertEqual(results(log, "HOLD", HELD, 2)[("1", "fall", "CP")], (1.75, 1.86))
+
+        cases = {
+            "missing":     (good[:3] + good[4:], "ARC", EDGES, 3),
+            "failed meas": (good[:3] + ["ARC 0 fall CP failed 1.8 3.7E-08"] + good[4:],
+                            "ARC", EDGES, 3),
+            "no delay":    (good[:3] + ["ARC 0 fall CP  1.8 3.7E-08"] + good[4:],
+                            "ARC", EDGES, 3),
+            "no toggle":   (good + ["ARC 1 rise CP 4.0E-11 1.8 1.8"], "ARC", EDGES, 3),
+            "duplicate":   (good + ["HOLD 1 fall CP 1.70 1.86"], "HOLD", HELD, 2),
+            "error":       (good + ["Error: measure  sn_1f  trig(TARG) : out of interval"],
+                            "HOLD", HELD, 2),
+        }
+        for case, (lines, tag, expected, count) in cases.items():
+            with self.subTest(case):
+                with self.assertRaises(ValueError):
+                    results("\n".join(lines), tag, expected, count)
+
+
+class Schematic(unittest.TestCase):
+
+    def test_at_chosen_sizing(self):
+        try:
+            name, _ = chosen(TABLE.read_text())
+        except ValueError as error:
+            self.fail(error)
+        sizing = load_sizing()
+        text = SCHEMATIC.read_text()
+        self.assertIn(name, sizing.CANDIDATES)
+        self.assertEqual(sizing.study.sized(text, sizing.CANDIDATES[name]),
+                         "\n".join(text.splitlines()),
+                         f"{SCHEMATIC.name} is not at the chosen sizing {name}")
+
+
+class SecondSimulation(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.log, cls.problem = "", None
+        if shutil.which("ngspice") is None:
+            cls.problem = "ngspice is not on PATH"
+            return
+        pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+        models = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        if not models.is_file():
+            cls.problem = f"{models} is missing"
+            return
+
+        # deck copy with the kit path written in
+        WORK.mkdir(parents=True, exist_ok=True)
+        (WORK / DECK.name).write_text(DECK.read_text().replace("$PDK_ROOT", pdk_root))
+
+        # one ngspice run for both checks
+        run = subprocess.run(["ngspice", "-b", DECK.name], cwd=WORK, capture_output=True,
+                             text=True, stdin=subprocess.DEVNULL, timeout=300)
+        cls.log = run.stdout + run.stderr
+        (WORK / "run.log").write_text(cls.log)
+        if run.returncode != 0:
+            cls.problem = f"ngspice failed, see {WORK / 'run.log'}"
+
+    def simulated(self, tag, expected, count):
+        if self.problem:
+            self.fail(self.problem)
+        try:
+            return results(self.log, tag, expected, count)
+        except ValueError as error:
+            self.fail(f"{error}, see {WORK / 'run.log'}")
+
+    def arcs(self):
+        """Delays of every arc, each output checked to toggle."""
+        found = self.simulated("ARC", EDGES, 3)
+        for key, (delay, start, end) in found.items():
+            with self.subTest(arc=key):
+                low, high = (start, end) if EDGES[key] == "rise" else (end, start)
+                self.assertGreater(delay, 0)
+                self.assertLess(low, 0.1 * VDD)
+                self.assertGreater(high, 0.9 * VDD)
+        return found
+
+    def test_b_skew(self):
+        try:
+            table = table_skew(TABLE.read_text())
+        except ValueError as error:
+            self.fail(error)
+        self.assertEqual((table["input"], table["point"]), (INPUT, POINT),
+                         f"the deck drives {INPUT} at {POINT} only")
+        found = self.arcs()
+
+        # CP high throughout while A is high
+        for key, (low, _) in self.simulated("HOLD", HELD, 2).items():
+            with self.subTest(held=key):
+                self.assertGreater(low, 0.9 * VDD)
+
+        slowest = {output: max(delay for (_, _, output_), (delay, _, _) in found.items()
+                               if output_ == output)
+                   for output in ("SN", "CP")}
+        for output, delay in slowest.items():
+            with self.subTest(output=output):
+                self.assertLessEqual(abs(delay - table[output]), TOLERANCE * table[output],
+                                     f"second simulation {delay * 1e12:.1f} ps, "
+                                     f"sizing.txt {table[output] * 1e12:.0f} ps")
+
+        skew = abs(slowest["SN"] - slowest["CP"]) / max(slowest.values())
+        self.assertLessEqual(abs(skew - table["skew"]), SKEW_GAP,
+                             f"second simulation {skew:.3f}, sizing.txt {table['skew']:.3f}")
+
+    def test_b_sn_positive_unate_ratio(self):
+        try:
+            table, where = table_ratio(TABLE.read_text())
+        except ValueError as error:
+            self.fail(error)
+        self.assertEqual(where, RATIO, f"the deck measures {RATIO} only")
+        self.assertGreater(abs(1 / table - table), 0.1 * table,
+                           f"a swapped edge would hardly change {table:.3f}")
+        found = self.arcs()
+
+        rise = found[("0", "rise", "SN")][0]
+        fall = found[("0", "fall", "SN")][0]
+        ratio = rise / fall
+        self.assertLessEqual(abs(ratio - table), TOLERANCE * table,
+                             f"second simulation {ratio:.3f} "
+                             f"({rise * 1e12:.1f} / {fall * 1e12:.1f} ps), "
+                             f"sizing.txt {table:.3f}")
+
+
+if __name__ == "__main__":
+    unittest.main()
