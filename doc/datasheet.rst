@@ -138,13 +138,16 @@ three devices deep in both networks. The device sizes are given below.
 
 The sizes were chosen on the schematic before layout, by ``make sizing``
 (``python3 cells/FA_X1/sizing.py``), whose whole table is in
-cells/FA_X1/sizing.txt. The study simulates every arc from A, B and CIN to
+cells/FA_X1/sizing.txt. The study runs on the arc study that every cell
+shares, cells/lib/study.py. It simulates every arc from A, B and CIN to
 SUM and COUT at input slews of 0.01 and 0.06 ns (20% to 80%) and loads of
 0.5 fF, 5 fF and the kit's largest load of the corner (156.6 fF at
-tt_025C_1v80, 341 fF at ss_100C_1v60). Each output edge takes its slowest
-state of the other inputs, and the rise over fall ratio is formed for each
-arc and unateness. It varies the channel length of the twelve stage nfets
-and the inverter widths.
+tt_025C_1v80, 341 fF at ss_100C_1v60) on every output. Each output edge
+takes its slowest state of the other inputs, and the rise over fall ratio is
+formed for each arc and unateness. The skew of Section 6.3 of the
+specification is formed for each input from its slowest delays to SUM and
+COUT. The study varies the channel length of the twelve stage nfets and the
+inverter widths.
 
 With stage nfets at L = 0.15 um, no inverter sizing kept the ratio within
 0.75 to 1.33. At tt_025C_1v80 the light-load ratio of A and B to SUM fell to
@@ -162,26 +165,28 @@ each length, with the inverter sizing that served it best, are listed below.
    * - 0.15
      - 0.65, 2 x 0.84
      - 0.624 to 1.279
-     - 0.755 to 1.228
+     - 0.755 to 1.229
    * - 0.25
      - 0.65, 2 x 0.84
-     - 0.731 to 1.255
-     - 0.827 to 1.206
+     - 0.731 to 1.257
+     - 0.827 to 1.209
    * - 0.30
      - 0.65, 2 x 0.84
-     - 0.810 to 1.241
+     - 0.810 to 1.244
      - 0.950 to 1.219
    * - 0.35 (chosen)
      - 0.55, 2 x 0.84
-     - 0.870 to 1.078
+     - 0.870 to 1.081
      - 0.930 to 1.124
 
 The chosen sizing lies inside the specification's aim of 0.85 to 1.18 at
-both corners. Its slowest delay at 0.06 ns and 5 fF is 368 ps at
-tt_025C_1v80 and 593 ps at ss_100C_1v60 (B to SUM), against 311 ps and
-486 ps for the same circuit at L = 0.15 um with the kit's inverter sizes.
-The input gate area W x L is 1.19 um² on A and B and 0.89 um² on CIN,
-39% more than at L = 0.15 um. These are schematic figures. The figures
+both corners. Its skew is 0.472 at tt_025C_1v80 and 0.474 at ss_100C_1v60
+(from CIN), within the limit of 0.60. Its slowest delay at 0.06 ns and 5 fF
+is 365 ps at tt_025C_1v80 and 588 ps at ss_100C_1v60 (B to SUM), against
+308 ps and 482 ps for the same circuit at L = 0.15 um with the kit's
+inverter sizes. The input gate area W x L is 3.27 um² over the three
+inputs, 39% more than the 2.34 um² at L = 0.15 um. These are schematic
+figures. The figures
 after extraction come from the cell's own bench and from characterisation,
 which are not built yet.
 
@@ -312,7 +317,53 @@ sites by hand count, above the limit of 56, so that structure was not drawn.
 3.4 Sizing
 ~~~~~~~~~~
 
-CMP42_TABLE
+The sizes were checked on the schematic before layout by
+``python3 cells/CMP42_X1/sizing.py`` (part of ``make sizing``), whose whole
+table is in cells/CMP42_X1/sizing.txt. It runs the shared arc study
+cells/lib/study.py under the conditions of Section 2.4 on every arc from the
+five inputs to the three outputs, 288 arcs at each point, with every output
+loaded alike. It also measures the skew between SUM and CARRY of Section 6.3
+of the specification, for each input the difference of its slowest delays to
+the two outputs over the larger. The study varies the channel length of the
+24 stage nfets and the width of the four inverter nfets. The worst figures
+of each sizing over both corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage nfet L (um)
+     - Inverter nfet, pfet (um)
+     - tt_025C_1v80 ratio
+     - ss_100C_1v60 ratio
+     - Skew, tt and ss
+   * - 0.30
+     - 0.55, 2 x 0.84
+     - 0.786 to 1.090
+     - 0.924 to 1.019
+     - 0.418, 0.447
+   * - 0.30
+     - 0.65, 2 x 0.84
+     - 0.811 to 1.243
+     - 0.952 to 1.219
+     - 0.439, 0.459
+   * - 0.35 (chosen)
+     - 0.55, 2 x 0.84
+     - 0.870 to 1.080
+     - 0.930 to 1.124
+     - 0.438, 0.448
+   * - 0.35
+     - 0.65, 2 x 0.84
+     - 0.897 to 1.246
+     - 0.930 to 1.242
+     - 0.458, 0.442
+
+The chosen sizing is FA_X1's, and its ratio lies inside the specification's
+aim of 0.85 to 1.18 at both corners. Its skew of 0.448 meets the limit of
+0.50 but not the aim of 0.25. The skew is largest from X4, which reaches
+CARRY through two stages (309 ps to SUM against 173 ps to CARRY at tt, at
+0.01 ns and 0.5 fF). The slowest delay at 0.06 ns and 5 fF is 725 ps at
+tt_025C_1v80 and 1155 ps at ss_100C_1v60 (X2 to SUM, through both adders).
+These are schematic figures, like those of Section 2.4.
 
 3.5 Layout
 ~~~~~~~~~~
@@ -457,7 +508,65 @@ therefore matched to the gate's drive. The study then varies the channel
 length of the nr stage nfets, the width of the A-B stack and the channel
 length of the two single nfets that pull SN and CP down.
 
-SKEW_AND_RATIO_TABLE
+The whole grid is 45 sizings, three lengths of the nr stage nfets (0.5, 0.65
+and 0.8 um), five widths of the A-B stack (0.42 to 0.65 um) and three
+lengths of the single nfets (0.15, 0.25 and 0.3 um). The rows below vary one
+size at a time from the chosen sizing and give the worst figures over the
+arcs and points of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nr nfet L, stack W, single nfet L (um)
+     - tt_025C_1v80 ratio
+     - ss_100C_1v60 ratio
+     - Skew, tt and ss
+   * - 0.5, 0.58, 0.25
+     - 0.718 to 1.218
+     - 0.818 to 1.158
+     - 0.082, 0.079
+   * - 0.8, 0.58, 0.25
+     - 0.894 to 1.227
+     - 0.771 to 1.198
+     - 0.114, 0.103
+   * - 0.65, 0.42, 0.25
+     - 0.647 to 1.205
+     - 0.508 to 1.169
+     - 0.080, 0.318
+   * - 0.65, 0.55, 0.25
+     - 0.811 to 1.206
+     - 0.747 to 1.170
+     - 0.079, 0.106
+   * - 0.65, 0.58, 0.25 (chosen)
+     - 0.812 to 1.217
+     - 0.797 to 1.170
+     - 0.080, 0.111
+   * - 0.65, 0.60, 0.25
+     - 0.812 to 1.272
+     - 0.838 to 1.170
+     - 0.080, 0.114
+   * - 0.65, 0.65, 0.25
+     - 0.813 to 1.407
+     - 0.916 to 1.234
+     - 0.082, 0.121
+   * - 0.65, 0.58, 0.15
+     - 0.788 to 1.354
+     - 0.798 to 1.255
+     - 0.073, 0.092
+   * - 0.65, 0.58, 0.3
+     - 0.809 to 1.217
+     - 0.797 to 1.058
+     - 0.081, 0.108
+
+The stack width is caught between two arcs. A narrow stack lets the SN fall
+from A lag at light load (0.508 at ss with 0.42 um), and a wide one makes the
+SN rise from B at the largest load too slow against its fall (1.407 at tt
+with 0.65 um). The chosen sizing has the best margin of the grid, +0.061,
+which is set by the ratio of 0.797 at ss. Its skew of 0.111 meets the limit
+of 0.25 and the aim of 0.125, while its ratio stays outside the aim of 0.85
+to 1.18 at both corners. The slowest delay at 0.06 ns and 5 fF is 236 ps at
+tt_025C_1v80 and 361 ps at ss_100C_1v60 (A to SN). These are schematic
+figures.
 
 4.5 Layout
 ~~~~~~~~~~

@@ -328,5 +328,14 @@ class Choose(unittest.TestCase):
                     self.assertEqual(self.choose(values, order), (pick, 0.075))
 
 
+class Deck(unittest.TestCase):
+
+    def test_models_follow_pdk_root(self):
+        with mock.patch.dict("os.environ", {"PDK_ROOT": "/nokit"}):
+            moved = load("study_moved", STUDY)
+        text = moved.deck(CELL, (ROOT / CELL.schematic).read_text(), CORNER, "case")
+        self.assertIn(".lib /nokit/sky130A/libs.tech/combined/sky130.lib.spice tt", text)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,15 +1,15 @@
-# -- test_study_second_sim.py: SRBA_X1P B skew and ratio, second simulation -
+# -- test_study_second_sim.py: SRBA_X1P B skew and ratio, second simulation --
 
-import importlib.util
-import os
-import re
-import shutil
-import subprocess
+import sys
 import unittest
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import second_sim
+from second_sim import results
+
 ROOT      = Path(__file__).resolve().parents[1]
-DECK      = ROOT / "tests/cases/srba_x1p_a_tt.sp"
+DECK      = ROOT / "tests/cases/srba_x1p_b_tt.sp"
 TABLE     = ROOT / "cells/SRBA_X1P/sizing.txt"
 SCRIPT    = ROOT / "cells/SRBA_X1P/sizing.py"
 SCHEMATIC = ROOT / "cells/SRBA_X1P/SRBA_X1P.spice"
@@ -28,74 +28,20 @@ POINT     = "0.01ns/0.5fF"
 RATIO     = "B->SN pos @ 0.01ns/0.5fF"
 
 # SN or CP edge for each (A level, B edge, output) of the deck
-EDGES = {("0", "rise", "SN"): "rise", ("0", "rise", "CP"): "rise",
-         ("0", "fall", "SN"): "fall", ("0", "fall", "CP"): "fall",
-         ("1", "rise", "SN"): "fall", ("1", "fall", "SN"): "rise"}
+EDGES     = {("0", "rise", "SN"): "rise", ("0", "rise", "CP"): "rise",
+             ("0", "fall", "SN"): "fall", ("0", "fall", "CP"): "fall",
+             ("1", "rise", "SN"): "fall", ("1", "fall", "SN"): "rise"}
 
 # CP held high by A at either B edge
-HELD  = {("1", "rise", "CP"), ("1", "fall", "CP")}
-
-
-# ---------------------------------------------------------------------------
-# readers
-# ---------------------------------------------------------------------------
-
-def chosen(text):
-    """Name of the chosen sizing and the text that follows its line."""
-    match = re.search(r"^Chosen: (\S+) \(.*$", text, re.MULTILINE)
-    if not match:
-        raise ValueError(f"no 'Chosen:' line in {TABLE.name}")
-    return match.group(1), text[match.end():]
+HELD      = {("1", "rise", "CP"), ("1", "fall", "CP")}
 
 
 def table_skew(text):
-    """Skew, its input, point and slowest delays (s) of the chosen sizing at CORNER."""
-    _, rest = chosen(text)
-    match = re.search(rf"^\s+{CORNER} ratio \S+ to \S+, skew (\d+\.\d+) "
-                      rf"\((\w+): SN (\d+) ps, CP (\d+) ps @ (\S+)\)$", rest, re.MULTILINE)
-    if not match:
-        raise ValueError(f"no {CORNER} skew line after 'Chosen:' in {TABLE.name}")
-    skew, pin, sn, cp, point = match.groups()
-    return {"skew": float(skew), "input": pin, "point": point,
-            "SN": float(sn) * 1e-12, "CP": float(cp) * 1e-12}
+    return second_sim.table_skew(text, CORNER, ("SN", "CP"))
 
 
 def table_ratio(text):
-    """Least ratio and its arc and point for the chosen sizing at CORNER."""
-    name, _ = chosen(text)
-    match = re.search(rf"^{re.escape(name)}\s+{CORNER}\s+(\d+\.\d+)\s+"
-                      rf"(\S+ (?:pos|neg) @ \S+)\s", text, re.MULTILINE)
-    if not match:
-        raise ValueError(f"no {CORNER} row for the chosen sizing in {TABLE.name}")
-    return float(match.group(1)), match.group(2)
-
-
-def results(log, tag, expected, count):
-    """count values for each (A level, B edge, output) under tag."""
-    found = {}
-    for line in log.splitlines():
-        if re.match(r"\s*error", line, re.IGNORECASE):
-            raise ValueError(f"ngspice reported '{line.strip()}'")
-        fields = line.split()
-        if not fields or fields[0] != tag:
-            continue
-        key = tuple(fields[1:4])
-        if len(fields) != 4 + count or key not in expected or key in found:
-            raise ValueError(f"malformed result '{line.strip()}'")
-        try:
-            found[key] = tuple(float(field) for field in fields[4:])
-        except ValueError:
-            raise ValueError(f"malformed result '{line.strip()}'") from None
-    if set(found) != set(expected):
-        raise ValueError(f"{tag} results for {sorted(found)}, expected {sorted(expected)}")
-    return found
-
-
-def load_sizing():
-    spec = importlib.util.spec_from_file_location("srba_sizing", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return second_sim.table_ratio(text, CORNER)
 
 
 # ---------------------------------------------------------------------------
@@ -185,50 +131,16 @@ class Schematic(unittest.TestCase):
 
     def test_at_chosen_sizing(self):
         try:
-            name, _ = chosen(TABLE.read_text())
+            name, text, resized = second_sim.chosen_schematic(SCRIPT, TABLE, SCHEMATIC)
         except ValueError as error:
             self.fail(error)
-        sizing = load_sizing()
-        text = SCHEMATIC.read_text()
-        self.assertIn(name, sizing.CANDIDATES)
-        self.assertEqual(sizing.study.sized(text, sizing.CANDIDATES[name]),
-                         "\n".join(text.splitlines()),
-                         f"{SCHEMATIC.name} is not at the chosen sizing {name}")
+        self.assertEqual(resized, text, f"{SCHEMATIC.name} is not at the chosen sizing {name}")
 
 
-class SecondSimulation(unittest.TestCase):
-
-    @classmethod
-    def setUpClass(cls):
-        cls.log, cls.problem = "", None
-        if shutil.which("ngspice") is None:
-            cls.problem = "ngspice is not on PATH"
-            return
-        pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-        models = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-        if not models.is_file():
-            cls.problem = f"{models} is missing"
-            return
-
-        # deck copy with the kit path written in
-        WORK.mkdir(parents=True, exist_ok=True)
-        (WORK / DECK.name).write_text(DECK.read_text().replace("$PDK_ROOT", pdk_root))
-
-        # one ngspice run for both checks
-        run = subprocess.run(["ngspice", "-b", DECK.name], cwd=WORK, capture_output=True,
-                             text=True, stdin=subprocess.DEVNULL, timeout=300)
-        cls.log = run.stdout + run.stderr
-        (WORK / "run.log").write_text(cls.log)
-        if run.returncode != 0:
-            cls.problem = f"ngspice failed, see {WORK / 'run.log'}"
-
-    def simulated(self, tag, expected, count):
-        if self.problem:
-            self.fail(self.problem)
-        try:
-            return results(self.log, tag, expected, count)
-        except ValueError as error:
-            self.fail(f"{error}, see {WORK / 'run.log'}")
+class SecondSimulation(second_sim.Simulation):
+    DECK  = DECK
+    WORK  = WORK
+    TABLE = TABLE
 
     def arcs(self):
         """Delays of every arc, each output checked to toggle."""
@@ -242,10 +154,7 @@ class SecondSimulation(unittest.TestCase):
         return found
 
     def test_b_skew(self):
-        try:
-            table = table_skew(TABLE.read_text())
-        except ValueError as error:
-            self.fail(error)
+        table = self.table(table_skew)
         self.assertEqual((table["input"], table["point"]), (INPUT, POINT),
                          f"the deck drives {INPUT} at {POINT} only")
         found = self.arcs()
@@ -269,10 +178,7 @@ class SecondSimulation(unittest.TestCase):
                              f"second simulation {skew:.3f}, sizing.txt {table['skew']:.3f}")
 
     def test_b_sn_positive_unate_ratio(self):
-        try:
-            table, where = table_ratio(TABLE.read_text())
-        except ValueError as error:
-            self.fail(error)
+        table, where = self.table(table_ratio)
         self.assertEqual(where, RATIO, f"the deck measures {RATIO} only")
         self.assertGreater(abs(1 / table - table), 0.1 * table,
                            f"a swapped edge would hardly change {table:.3f}")

@@ -42,8 +42,9 @@ set landing_reach [expr {0.16 + 0.14 + 0.145}]
 set track_reach   [expr {0.16 + 0.14}]
 set pad_reach     [expr {0.16 + 0.14 + 0.115}]
 
-# columns of an adder's inputs on the A, B and CIN tracks. The CIN track may
-# start left of the adder (from), and a block may have to stay right of x.
+# pin columns on an adder's A, B and CIN tracks, with every block right of
+# right_of. A CIN track that starts left of the adder at c_from carries s1
+# and takes no pin.
 proc input_columns {name lattice c_from right_of} {
     upvar #0 $name c
     global landing_reach track_reach pad_reach

@@ -12,9 +12,9 @@ CELL = study.Cell("SRBA_X1P", inputs=("A", "B"), outputs=("CP", "SN"),
                   skew_pair=("SN", "CP"), skew_limit=0.25)
 
 # nr stage nfets, the A-B stack of SN, and the SN and CP pull-down nfets
-NOR_L    = (0.65, 0.8)
-STACK_W  = (0.55, 0.58, 0.6)
-SINGLE_L = (0.25, 0.3)
+NOR_L    = (0.5, 0.65, 0.8)
+STACK_W  = (0.42, 0.55, 0.58, 0.6, 0.65)
+SINGLE_L = (0.15, 0.25, 0.3)
 
 
 def sizes(nor, stack, single):

@@ -132,7 +132,6 @@ proc mirror_adder {name x0} {
         gates_on p $x $p_lo_inv $p_hi
     }
 
-
     # fork bars join finger pairs in the middle band
     fork $c(i1_g0) $c(i1_g1)
     fork $c(i4_g0) $c(i4_g1)

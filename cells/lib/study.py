@@ -384,7 +384,8 @@ def report(cell, candidates, describe, results, command):
           f"{REF_LOAD * 1000:g} fF. Area is the input gate area W*L in um2.")
     print()
 
-    header = (f"{'sizing':<10} {'corner':<13} {'min':>5}  {'at':<28} {'max':>5}  "
+    size = max(len("sizing"), *(len(name) for name in candidates))
+    header = (f"{'sizing':<{size}} {'corner':<13} {'min':>5}  {'at':<28} {'max':>5}  "
               f"{'at':<28} {'skew':>5} {'out':>6} {'margin':>6}  {'slowest 5 fF'}")
     print(header)
     print("-" * (len(header) + 14))
@@ -394,7 +395,7 @@ def report(cell, candidates, describe, results, command):
             summary = summarise(cell, results[(name, corner)], corner)
             summaries[(name, corner)] = summary
             delay, arc = summary["ref"]
-            print(f"{name:<10} {corner:<13} {summary['low'][0]:>5.3f}  "
+            print(f"{name:<{size}} {corner:<13} {summary['low'][0]:>5.3f}  "
                   f"{summary['low'][1]:<28} {summary['high'][0]:>5.3f}  "
                   f"{summary['high'][1]:<28} {summary['skew'][0]:>5.3f} "
                   f"{summary['out']:>3}/{summary['count']:<2} {summary['margin']:>+6.3f}  "
@@ -403,7 +404,7 @@ def report(cell, candidates, describe, results, command):
 
     print("Candidates (area in um2 of input gate):")
     for name in candidates:
-        print(f"  {name:<10} {describe(name)}, area {areas[name]:.3f}")
+        print(f"  {name:<{size}} {describe(name)}, area {areas[name]:.3f}")
     print()
 
     margins = {name: min(summaries[(name, corner)]["margin"] for corner in CORNERS)

@@ -1,4 +1,4 @@
-* -- srba_x1p_a_tt.sp: SRBA_X1P B to SN and CP at tt, second simulation -----
+* -- srba_x1p_b_tt.sp: SRBA_X1P B to SN and CP at tt, second simulation -----
 * The test writes a copy with $PDK_ROOT replaced, because ngspice does not
 * expand environment variables in .lib.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
