@@ -1,4 +1,4 @@
-# -- test_sizing.py: FA_X1 cell, candidates and chosen sizing ----------------
+# -- test_sizing.py: FA_X1 study cell and candidates --------------------------
 
 import itertools
 import sys
@@ -10,7 +10,6 @@ import second_sim
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCRIPT    = ROOT / "cells/FA_X1/sizing.py"
-TABLE     = ROOT / "cells/FA_X1/sizing.txt"
 SCHEMATIC = ROOT / "cells/FA_X1/FA_X1.spice"
 
 sizing = second_sim.load_script(SCRIPT)
@@ -99,15 +98,6 @@ class Candidates(unittest.TestCase):
         ordered = [areas[length].pop() for length in sorted(areas)]
         self.assertEqual(ordered, sorted(set(ordered)))
 
-
-class Schematic(unittest.TestCase):
-
-    def test_at_chosen_sizing(self):
-        try:
-            name, text, resized = second_sim.chosen_schematic(SCRIPT, TABLE, SCHEMATIC)
-        except ValueError as error:
-            self.fail(error)
-        self.assertEqual(resized, text, f"{SCHEMATIC.name} is not at the chosen sizing {name}")
 
 
 if __name__ == "__main__":

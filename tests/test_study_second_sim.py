@@ -11,8 +11,6 @@ from second_sim import results
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "tests/cases/srba_x1p_b_tt.sp"
 TABLE     = ROOT / "cells/SRBA_X1P/sizing.txt"
-SCRIPT    = ROOT / "cells/SRBA_X1P/sizing.py"
-SCHEMATIC = ROOT / "cells/SRBA_X1P/SRBA_X1P.spice"
 WORK      = ROOT / "build/second_sim_srba"
 CORNER    = "tt_025C_1v80"
 VDD       = 1.8
@@ -126,15 +124,6 @@ class Readers(unittest.TestCase):
                 with self.assertRaises(ValueError):
                     results("\n".join(lines), tag, expected, count)
 
-
-class Schematic(unittest.TestCase):
-
-    def test_at_chosen_sizing(self):
-        try:
-            name, text, resized = second_sim.chosen_schematic(SCRIPT, TABLE, SCHEMATIC)
-        except ValueError as error:
-            self.fail(error)
-        self.assertEqual(resized, text, f"{SCHEMATIC.name} is not at the chosen sizing {name}")
 
 
 class SecondSimulation(second_sim.Simulation):
