@@ -37,45 +37,9 @@ rect locali [expr {$cout_column - 0.085}] 0.40 $one(i1_c1) 0.62
 rect locali [expr {$carry_column - 0.085}] 0.40 $two(i1_c1) 0.62
 rect locali $two(i4_c1) 0.40 [expr {$sum_column + 0.085}] 0.62
 
-# reach from a block centre: half the block, the spacing, half a landing
-set landing_reach [expr {0.16 + 0.14 + 0.145}]
-set track_reach   [expr {0.16 + 0.14}]
-set pad_reach     [expr {0.16 + 0.14 + 0.115}]
-
-# pin columns on an adder's A, B and CIN tracks, with every block right of
-# right_of. A CIN track that starts left of the adder at c_from carries s1
-# and takes no pin.
-proc input_columns {name lattice c_from right_of} {
-    upvar #0 $name c
-    global landing_reach track_reach pad_reach
-    set m_n_landings [list $c(x_c3) $c(y_c0) $c(s_c0) $c(s_c5) $c(s_c7)]
-    set a_landings   [list $c(x_g1) $c(s_g3)]
-    set b_landings   [list $c(x_g0) $c(x_g3) $c(s_g2) $c(s_g5)]
-    set c_landings   [list $c(y_g0) $c(s_g1) $c(s_g6)]
-    set left         [list [list -100 $right_of]]
-
-    set a [pin_column $lattice $c(x_g1) [concat $left \
-        [along [expr {$c(x_g0) - 0.145}] [expr {$c(s_g5) + 0.145}] $track_reach] \
-        [near $m_n_landings $landing_reach] [beside $a_landings]]]
-    set b [pin_column $lattice $c(x_g3) [concat $left \
-        [along [expr {$c_from - 0.145}] [expr {$c(s_g6) + 0.145}] $track_reach] \
-        [near $a_landings $landing_reach] [beside $b_landings] \
-        [near [list $c(i4_g0)] $pad_reach] \
-        [around $a $c(x_g0) $c(s_g5)]]]
-    if {$c_from < $c(y_g0)} {
-        return [list $a $b]
-    }
-    set cin [pin_column $lattice $c(y_g0) [concat $left \
-        [along [expr {$c(x_c3) - 0.145}] [expr {$c(y_c0) + 0.145}] $track_reach] \
-        [along [expr {$c(s_c0) - 0.145}] [expr {$c(s_c7) + 0.145}] $track_reach] \
-        [near $b_landings $landing_reach] [beside $c_landings] \
-        [near [list $c(i4_g0)] $pad_reach] \
-        [around $b $c(y_g0) $c(s_g6)]]]
-    return [list $a $b $cin]
-}
-
 lassign [input_columns one $lattice $one(y_g0) -100] x1_column x2_column x3_column
-lassign [input_columns two $lattice $s1_x [expr {$s1_x + $landing_reach}]] x4_column cin_column
+# the second adder's blocks clear the s1 landing by a block, a space and a landing
+lassign [input_columns two $lattice $s1_x [expr {$s1_x + 0.16 + 0.14 + 0.145}]] x4_column cin_column
 
 pin_block $x1_column 0.85 $m_a $one(x_g1) $one(s_g3)
 pin_block $x2_column 1.19 $m_b $one(x_g0) $one(s_g5)

@@ -21,28 +21,7 @@ foreach x [lreverse $lattice] { if {$x >= $fa(i4_c1) - 1e-6} { set sum_column $x
 rect locali [expr {$cout_column - 0.085}] 0.40 $fa(i1_c1) 0.62
 rect locali $fa(i4_c1) 0.40 [expr {$sum_column + 0.085}] 0.62
 
-# reach from a block centre: half the block, the spacing, half a landing
-set landing_reach [expr {0.16 + 0.14 + 0.145}]
-set track_reach   [expr {0.16 + 0.14}]
-set m_n_landings  [list $fa(x_c3) $fa(y_c0) $fa(s_c0) $fa(s_c5) $fa(s_c7)]
-set a_landings    [list $fa(x_g1) $fa(s_g3)]
-set b_landings    [list $fa(x_g0) $fa(x_g3) $fa(s_g2) $fa(s_g5)]
-set c_landings    [list $fa(y_g0) $fa(s_g1) $fa(s_g6)]
-
-set a_column [pin_column $lattice $fa(x_g1) [concat \
-    [along [expr {$fa(x_g0) - 0.145}] [expr {$fa(s_g5) + 0.145}] $track_reach] \
-    [near $m_n_landings $landing_reach] [beside $a_landings]]]
-set b_column [pin_column $lattice $fa(x_g3) [concat \
-    [along [expr {$fa(y_g0) - 0.145}] [expr {$fa(s_g6) + 0.145}] $track_reach] \
-    [near $a_landings $landing_reach] [beside $b_landings] \
-    [near [list $fa(i4_g0)] [expr {0.16 + 0.14 + 0.115}]] \
-    [around $a_column $fa(x_g0) $fa(s_g5)]]]
-set c_column [pin_column $lattice $fa(y_g0) [concat \
-    [along [expr {$fa(x_c3) - 0.145}] [expr {$fa(y_c0) + 0.145}] $track_reach] \
-    [along [expr {$fa(s_c0) - 0.145}] [expr {$fa(s_c7) + 0.145}] $track_reach] \
-    [near $b_landings $landing_reach] [beside $c_landings] \
-    [near [list $fa(i4_g0)] [expr {0.16 + 0.14 + 0.115}]] \
-    [around $b_column $fa(y_g0) $fa(s_g6)]]]
+lassign [input_columns fa $lattice $fa(y_g0) -100] a_column b_column c_column
 
 pin_block $a_column 0.85 $m_a $fa(x_g1) $fa(s_g3)
 pin_block $b_column 1.19 $m_b $fa(x_g0) $fa(s_g5)

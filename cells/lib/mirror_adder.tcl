@@ -236,3 +236,43 @@ proc mirror_adder {name x0} {
     landing $c(i4_g0) $pad_y
     vbar metal1 $c(i4_g0) 0.23 $pad_y [expr {$m_p2 + 0.07}]
 }
+
+# ------------------------------------------------------------
+# Input pin columns
+# ------------------------------------------------------------
+# pin columns on an adder's A, B and CIN tracks, with every block right of
+# right_of and left of the SUM inverter. A CIN track that starts left of the
+# adder at c_from carries s1 and takes no pin.
+proc input_columns {name lattice c_from right_of} {
+    upvar #0 $name c
+
+    # reach from a block centre: half the block, the spacing, half a landing
+    set landing_reach [expr {0.16 + 0.14 + 0.145}]
+    set track_reach   [expr {0.16 + 0.14}]
+
+    set m_n_landings [list $c(x_c3) $c(y_c0) $c(s_c0) $c(s_c5) $c(s_c7)]
+    set a_landings   [list $c(x_g1) $c(s_g3)]
+    set b_landings   [list $c(x_g0) $c(x_g3) $c(s_g2) $c(s_g5)]
+    set c_landings   [list $c(y_g0) $c(s_g1) $c(s_g6)]
+    set bounds       [list [list -100 $right_of] \
+                          [list [expr {$c(i4_g0) - $landing_reach}] 100]]
+
+    set a [pin_column $lattice $c(x_g1) [concat $bounds \
+        [along [expr {$c(x_g0) - 0.145}] [expr {$c(s_g5) + 0.145}] $track_reach] \
+        [near $m_n_landings $landing_reach] [beside $a_landings]]]
+    set b [pin_column $lattice $c(x_g3) [concat $bounds \
+        [along [expr {$c_from - 0.145}] [expr {$c(s_g6) + 0.145}] $track_reach] \
+        [near $a_landings $landing_reach] [beside $b_landings] \
+        [near [list $c(i4_g0)] $landing_reach] \
+        [around $a $c(x_g0) $c(s_g5)]]]
+    if {$c_from < $c(y_g0)} {
+        return [list $a $b]
+    }
+    set cin [pin_column $lattice $c(y_g0) [concat $bounds \
+        [along [expr {$c(x_c3) - 0.145}] [expr {$c(y_c0) + 0.145}] $track_reach] \
+        [along [expr {$c(s_c0) - 0.145}] [expr {$c(s_c7) + 0.145}] $track_reach] \
+        [near $b_landings $landing_reach] [beside $c_landings] \
+        [near [list $c(i4_g0)] $landing_reach] \
+        [around $b $c(y_g0) $c(s_g6)]]]
+    return [list $a $b $cin]
+}
