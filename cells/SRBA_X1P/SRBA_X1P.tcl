@@ -160,14 +160,9 @@ track $m_p $k3 $k7
 # B and SN also run in met1, so each takes the met1 part of M1M2_PR on its
 # track: B at row 1.53 left of the p2 track, SN at row 0.51.
 set lattice [lattice $width]
+# the nearest column from lo to hi, as pin_column picks one outside spans
 proc tab_column {lattice prefer lo hi} {
-    set best ""
-    foreach x $lattice {
-        if {$x < $lo - 1e-6 || $x > $hi + 1e-6} { continue }
-        if {$best eq "" || abs($x - $prefer) < abs($best - $prefer) - 1e-6} { set best $x }
-    }
-    if {$best eq ""} { error "no routing column between $lo and $hi" }
-    return $best
+    return [pin_column $lattice $prefer [list [list -100 $lo] [list $hi 100]]]
 }
 set clear [expr {0.085 + 0.17 + 0.085}]
 set b_column  [tab_column $lattice $g_b  [expr {$k0 + $clear}] [expr {$k1 - $clear}]]
