@@ -84,6 +84,7 @@ sizing:
 	python3 cells/FA_X1/sizing.py
 	python3 cells/CMP42_X1/sizing.py
 	python3 cells/SRBA_X1P/sizing.py
+	python3 cells/RBA_X1/sizing.py
 
 # ------------------------------------------------------------
 # Functional models against the equations, every input vector

@@ -5,19 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import library
 import study
 
-
-def compress(v):
-    t = v["X1"] ^ v["X2"] ^ v["X3"] ^ v["X4"]
-    return {"COUT":  int(v["X1"] + v["X2"] + v["X3"] >= 2),
-            "SUM":   t ^ v["CIN"],
-            "CARRY": v["CIN"] if t else v["X4"]}
-
-
-CELL = study.Cell("CMP42_X1", inputs=("X1", "X2", "X3", "X4", "CIN"),
-                  outputs=("CARRY", "COUT", "SUM"), function=compress,
-                  skew_pair=("SUM", "CARRY"), skew_limit=0.50)
+CELL = library.CMP42_X1
 
 # stage nfets of both adders, and the inverters that drive s1 and the outputs
 STAGE_L   = (0.30, 0.35)

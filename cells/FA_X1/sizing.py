@@ -5,16 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import library
 import study
 
-
-def add(v):
-    return {"COUT": int(v["A"] + v["B"] + v["CIN"] >= 2),
-            "SUM":  v["A"] ^ v["B"] ^ v["CIN"]}
-
-
-CELL = study.Cell("FA_X1", inputs=("A", "B", "CIN"), outputs=("COUT", "SUM"),
-                  function=add, skew_pair=("SUM", "COUT"), skew_limit=0.60)
+CELL = library.FA_X1
 
 # mirror-stage nfets, and the nfet and pfet fingers of the output inverters
 MIRROR_L = (0.15, 0.25, 0.30, 0.35)

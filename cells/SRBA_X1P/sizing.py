@@ -5,11 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import library
 import study
 
-CELL = study.Cell("SRBA_X1P", inputs=("A", "B"), outputs=("CP", "SN"),
-                  function=lambda v: {"SN": v["A"] ^ v["B"], "CP": v["A"] | v["B"]},
-                  skew_pair=("SN", "CP"), skew_limit=0.25)
+CELL = library.SRBA_X1P
 
 # nr stage nfets, the A-B stack of SN, and the SN and CP pull-down nfets
 NOR_L    = (0.5, 0.65, 0.8)
