@@ -1,4 +1,4 @@
-# -- test_models.py: models testbench, clean and with a swapped CARRY ------
+# -- test_models.py: models testbenches, clean and with planted bugs -------
 
 import shutil
 import subprocess
@@ -6,12 +6,14 @@ import tempfile
 import unittest
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parents[1]
-SCRIPT  = "tests/models/run.sh"
-PATCH   = ROOT / "tests/cases/models_carry_swapped.patch"
-SOURCES = ("verilog", "tests/models")
-TOOLS   = ("bash", "iverilog", "vvp", "patch")
-PASSED  = "models: all vectors match"
+ROOT       = Path(__file__).resolve().parents[1]
+SCRIPT     = "tests/models/run.sh"
+PATCH      = ROOT / "tests/cases/models_carry_swapped.patch"
+ROW_PATCH  = ROOT / "tests/cases/rb_row_hin_zero.patch"
+SOURCES    = ("verilog", "tests/models")
+TOOLS      = ("bash", "iverilog", "vvp", "patch")
+PASSED     = "models: all vectors match"
+ROW_PASSED = "rb_row: all sums match"
 
 
 def run(command, folder):
@@ -43,9 +45,13 @@ class Models(unittest.TestCase):
 
     def test_clean_copy_passes(self):
         status, output = self.simulate()
+        lines = output.rstrip().splitlines()
         self.assertEqual(status, 0, output)
         self.assertIn("CMP42_X1: 32 vectors, 0 mismatches", output)
-        self.assertEqual(output.rstrip().splitlines()[-1], PASSED)
+        self.assertIn("RBA_X1: 32 vectors, 0 mismatches", output)
+        self.assertIn(PASSED, lines)
+        self.assertIn("rb_row: 4096 cases, 0 mismatches", output)
+        self.assertEqual(lines[-1], ROW_PASSED)
 
     def test_carry_swapped_fails(self):
         status, output = self.simulate(PATCH)
@@ -53,6 +59,14 @@ class Models(unittest.TestCase):
         self.assertIn("CMP42_X1 mismatch:", output)
         self.assertRegex(output, r"CMP42_X1: 32 vectors, [1-9]\d* mismatches")
         self.assertNotIn(PASSED, output)
+
+    def test_row_hin_zero_fails(self):
+        status, output = self.simulate(ROW_PATCH)
+        self.assertEqual(status, 1, output)
+        self.assertIn(PASSED, output.splitlines())
+        self.assertIn("rb_row mismatch:", output)
+        self.assertRegex(output, r"rb_row: 4096 cases, [1-9]\d* mismatches")
+        self.assertNotIn(ROW_PASSED, output)
 
 
 if __name__ == "__main__":

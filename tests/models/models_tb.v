@@ -17,6 +17,9 @@ module models_tb;
     reg  [1:0] srba_in;                        // A B
     wire       srba_cp, srba_sn;
 
+    reg  [4:0] rba_in;                         // AP AN BP BN HIN
+    wire       rba_cp, rba_hout, rba_sn;
+
     FA_X1 fa (
         .A    (fa_in[2]),  .B    (fa_in[1]),  .CIN  (fa_in[0]),
         .SUM  (fa_sum),    .COUT (fa_cout)
@@ -32,6 +35,11 @@ module models_tb;
         .CP (srba_cp),    .SN (srba_sn)
     );
 
+    RBA_X1 rba (
+        .AP (rba_in[4]), .AN   (rba_in[3]), .BP (rba_in[2]), .BN (rba_in[1]), .HIN (rba_in[0]),
+        .CP (rba_cp),    .HOUT (rba_hout),  .SN (rba_sn)
+    );
+
     // ------------------------------------------------------------
     // Counts and expected values
     // ------------------------------------------------------------
@@ -41,12 +49,17 @@ module models_tb;
     integer cmp_mismatches  = 0;
     integer srba_vectors    = 0;
     integer srba_mismatches = 0;
+    integer rba_vectors     = 0;
+    integer rba_mismatches  = 0;
 
     integer v;
     integer ones;
+    integer input_value, output_value;
     reg     x1, x2, x3, x4, cin, a, b;
+    reg     ap, an, bp, bn, hin;
     reg     t, majority;
     reg     cout_seen [0:31];
+    reg     hout_seen [0:31];
 
     initial begin
 
@@ -125,17 +138,54 @@ module models_tb;
         end
 
         // ------------------------------------------------------------
+        // RBA_X1
+        // ------------------------------------------------------------
+        for (v = 0; v < 32; v = v + 1) begin
+            rba_in = v;
+            #1;
+            rba_vectors  = rba_vectors + 1;
+            hout_seen[v] = rba_hout;
+
+            {ap, an, bp, bn, hin} = rba_in;
+            t        = ap ^ an ^ bp ^ bn;
+            majority = (ap & ~an) | (ap & bp) | (~an & bp);
+
+            // The 4:2 compressor sum with AN, BN and SN inverted
+            input_value  = ap - an + bp - bn + hin + 1;
+            output_value = 2 * (rba_cp + rba_hout) - rba_sn;
+
+            if (^{rba_cp, rba_hout, rba_sn} === 1'bx
+                || rba_hout    !== majority
+                || rba_sn      !== ~(t ^ hin)
+                || rba_cp      !== (t ? hin : ~bn)
+                || input_value !== output_value) begin
+                rba_mismatches = rba_mismatches + 1;
+                $display("RBA_X1 mismatch: AP AN BP BN HIN = %b, CP HOUT SN = %b %b %b",
+                         rba_in, rba_cp, rba_hout, rba_sn);
+            end
+        end
+
+        // HOUT must not follow HIN, or it would ripple along a row of digits
+        for (v = 0; v < 32; v = v + 2)
+            if (hout_seen[v] !== hout_seen[v + 1]) begin
+                rba_mismatches = rba_mismatches + 1;
+                $display("RBA_X1 mismatch: HOUT changes with HIN at AP AN BP BN = %b",
+                         v[4:1]);
+            end
+
+        // ------------------------------------------------------------
         // Results
         // ------------------------------------------------------------
         $display("FA_X1: %0d vectors, %0d mismatches",    fa_vectors,   fa_mismatches);
         $display("CMP42_X1: %0d vectors, %0d mismatches", cmp_vectors,  cmp_mismatches);
         $display("SRBA_X1P: %0d vectors, %0d mismatches", srba_vectors, srba_mismatches);
+        $display("RBA_X1: %0d vectors, %0d mismatches",   rba_vectors,  rba_mismatches);
 
-        if (fa_vectors != 8 || cmp_vectors != 32 || srba_vectors != 4)
+        if (fa_vectors != 8 || cmp_vectors != 32 || srba_vectors != 4 || rba_vectors != 32)
             $fatal(1, "models: a vector count is not 2^inputs");
-        if (fa_mismatches + cmp_mismatches + srba_mismatches != 0)
+        if (fa_mismatches + cmp_mismatches + srba_mismatches + rba_mismatches != 0)
             $fatal(1, "models: %0d mismatches",
-                   fa_mismatches + cmp_mismatches + srba_mismatches);
+                   fa_mismatches + cmp_mismatches + srba_mismatches + rba_mismatches);
 
         $display("models: all vectors match");
         $finish(0);
