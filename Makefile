@@ -4,7 +4,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/arith.toml
-CELLS    := FA_X1 CMP42_X1 SRBA_X1P
+CELLS    := FA_X1 CMP42_X1 SRBA_X1P RBA_X1
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)

@@ -4,6 +4,8 @@
 * The 4:2 compressor of CMP42_X1 with AN and BN inverted at the inputs and
 * SUM inverted at the output. The second sum stage drives SN itself, because
 * its node is already !(t ^ HIN), so the digit needs no SUM inverter.
+* anb takes the first adder's CIN devices, nearest its outputs, because the
+* inverter makes it the later of that adder's inputs.
 
 .subckt RBA_X1 AP AN BP BN HIN VGND VNB VPB VPWR CP HOUT SN
 
@@ -16,35 +18,35 @@ xn42 bnb  BN   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xp42 bnb  BN   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first carry stage: c1b = !maj(AP, anb, BP)
+* first carry stage: c1b = !maj(AP, BP, anb)
 * ------------------------------------------------------------
 xn1  n2   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn2  n2   anb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn3  c1b  BP   n2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn4  c1b  anb  n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn2  n2   BP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn3  c1b  anb  n2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn4  c1b  BP   n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 xn5  n1   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 xp1  p2   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp2  p2   anb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp3  c1b  BP   p2   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp4  c1b  anb  p1   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp2  p2   BP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp3  c1b  anb  p2   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp4  c1b  BP   p1   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp5  p1   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first sum stage: s1b = !(AP ^ anb ^ BP)
+* first sum stage: s1b = !(AP ^ BP ^ anb)
 * ------------------------------------------------------------
 xn6  s1b  c1b  n3   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 xn7  n3   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn8  n3   anb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn9  n3   BP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn10 s1b  BP   n4   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn11 n4   anb  n5   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn8  n3   BP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn9  n3   anb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn10 s1b  anb  n4   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
+xn11 n4   BP   n5   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 xn12 n5   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
 xp6  s1b  c1b  p3   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp7  p3   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp8  p3   anb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp9  p3   BP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp10 s1b  BP   p4   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp11 p4   anb  p5   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp8  p3   BP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp9  p3   anb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp10 s1b  anb  p4   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp11 p4   BP   p5   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp12 p5   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
@@ -92,8 +94,7 @@ xp32 p10  bnb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 * ------------------------------------------------------------
 * second adder's carry inverter: CP
 * ------------------------------------------------------------
-xn33 CP   c2b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp33 CP   c2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp34 CP   c2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn33 CP   c2b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.65
+xp33 CP   c2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.25
 
 .ends RBA_X1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# -- sizing.py: RBA_X1 input inverter and CP inverter sizing study -----------
+# -- sizing.py: RBA_X1 CP inverter sizing study ------------------------------
 
 import sys
 from pathlib import Path
@@ -10,27 +10,22 @@ import study
 
 CELL = library.RBA_X1
 
-# The mirror stages keep CMP42_X1's chosen sizing. The input inverters drive
-# four stage gates each, and the CP inverter faces the SN stage's own drive.
-INPUT_L   = (0.15, 0.20, 0.25)
-CARRY_N   = (0.55,)
-INPUT     = ("xn41", "xn42")
-CARRY     = ("xn33",)
+# The mirror stages keep CMP42_X1's sizing. SN comes straight from the second
+# sum stage, so the CP inverter is made as weak as that stage to hold the
+# skew at the largest load: one pfet finger and one nfet, both lengthened.
+CARRY_L = ((0.25, 0.50), (0.25, 0.65), (0.30, 0.80))
 
 CANDIDATES = {}
 PLAN = {}
-for length in INPUT_L:
-    for wn in CARRY_N:
-        name = f"i{length:.2f}_n{wn:.2f}"
-        sizes = {device: {"l": length} for device in INPUT}
-        sizes.update({device: {"w": wn} for device in CARRY})
-        CANDIDATES[name] = sizes
-        PLAN[name] = (length, wn)
+for pfet_l, nfet_l in CARRY_L:
+    name = f"p{pfet_l:.2f}_n{nfet_l:.2f}"
+    CANDIDATES[name] = {"xp33": {"l": pfet_l}, "xn33": {"l": nfet_l}}
+    PLAN[name] = (pfet_l, nfet_l)
 
 
 def describe(name):
-    length, wn = PLAN[name]
-    return f"input inverter nfet 0.42 L {length:.2f}, CP inverter nfet {wn:.2f}"
+    pfet_l, nfet_l = PLAN[name]
+    return f"CP inverter pfet 1.0 L {pfet_l:.2f}, nfet 0.42 L {nfet_l:.2f}"
 
 
 if __name__ == "__main__":

@@ -48,18 +48,32 @@ set gap  0.52
 # Draws one adder with its COUT inverter's outer contact at x0 and keeps its
 # columns in the global array of the given name. Inputs A, B and CIN run on
 # the met1 tracks m_a, m_b and m_c; COUT and SUM are the li1 links at
-# columns i1_c1 and i4_c1.
-proc mirror_adder {name x0} {
+# columns i1_c1 and i4_c1. Without the SUM inverter, the sum stage's own
+# link at s_c1 carries !SUM and the adder ends at s_c7. A weak COUT inverter,
+# given as its pfet and nfet lengths, is one finger of each with its COUT link
+# at x0.
+proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
     upvar #0 $name c
     global n_lo n_hi n_hi_inv p_lo p_lo_inv p_hi pad_y n_cut n_cuts_inv p_cuts
     global m_n m_a m_b m_c m_p m_p2 ln cg lg gg gap
 
     # COUT inverter: VDD | Cb | COUT | Cb | VDD/GND
-    set c(i1_c0) $x0
-    set c(i1_g0) [after $c(i1_c0) 0.24]
-    set c(i1_c1) [after $c(i1_g0) 0.24]
-    set c(i1_g1) [after $c(i1_c1) 0.34]
-    set c(i1_c2) [after $c(i1_g1) 0.24]
+    if {[llength $weak_cout] == 2} {
+        # COUT | Cb | GND/VDD, the contacts cleared for the longer nfet
+        lassign $weak_cout weak_pl weak_nl
+        set weak_cg  [expr {0.14 + max($weak_pl, $weak_nl) / 2.0}]
+        set c(i1_c0) $x0
+        set c(i1_g0) $x0
+        set c(i1_c1) $x0
+        set c(i1_g1) [after $c(i1_c1) [expr {max(0.34, $weak_cg)}]]
+        set c(i1_c2) [after $c(i1_g1) $weak_cg]
+    } else {
+        set c(i1_c0) $x0
+        set c(i1_g0) [after $c(i1_c0) 0.24]
+        set c(i1_c1) [after $c(i1_g0) 0.24]
+        set c(i1_g1) [after $c(i1_c1) 0.34]
+        set c(i1_c2) [after $c(i1_g1) 0.24]
+    }
     # carry, first island: Cb | B | n1 | A | GND | A | n2 | B | GND
     set c(x_c0) [after $c(i1_c2) $gap]
     set c(x_g0) [after $c(x_c0)  $lg]
@@ -98,16 +112,23 @@ proc mirror_adder {name x0} {
     # Diffusion
     # ------------------------------------------------------------
     set e 0.125
-    diffusion p [expr {$c(i1_c0) - $e}] $p_lo_inv [expr {$c(i1_c2) + $e}] $p_hi
-    diffusion n [expr {$c(i1_c1) - $e}] $n_lo [expr {$c(i1_c2) + $e}] $n_hi_inv
+    if {[llength $weak_cout] == 2} {
+        diffusion p [expr {$c(i1_c1) - $e}] $p_lo [expr {$c(i1_c2) + $e}] $p_hi
+        diffusion n [expr {$c(i1_c1) - $e}] $n_lo [expr {$c(i1_c2) + $e}] $n_hi
+    } else {
+        diffusion p [expr {$c(i1_c0) - $e}] $p_lo_inv [expr {$c(i1_c2) + $e}] $p_hi
+        diffusion n [expr {$c(i1_c1) - $e}] $n_lo [expr {$c(i1_c2) + $e}] $n_hi_inv
+    }
     diffusion p [expr {$c(x_c0) - $e}] $p_lo [expr {$c(x_c4) + $e}] $p_hi
     diffusion n [expr {$c(x_c0) - $e}] $n_lo [expr {$c(x_c4) + $e}] $n_hi
     diffusion p [expr {$c(y_c0) - $e}] $p_lo [expr {$c(y_c1) + $e}] $p_hi
     diffusion n [expr {$c(y_c0) - $e}] $n_lo [expr {$c(y_c1) + $e}] $n_hi
     diffusion p [expr {$c(s_c0) - $e}] $p_lo [expr {$c(s_c7) + $e}] $p_hi
     diffusion n [expr {$c(s_c0) - $e}] $n_lo [expr {$c(s_c7) + $e}] $n_hi
-    diffusion p [expr {$c(i4_c0) - $e}] $p_lo_inv [expr {$c(i4_c2) + $e}] $p_hi
-    diffusion n [expr {$c(i4_c0) - $e}] $n_lo [expr {$c(i4_c1) + $e}] $n_hi_inv
+    if {$sum_inverter} {
+        diffusion p [expr {$c(i4_c0) - $e}] $p_lo_inv [expr {$c(i4_c2) + $e}] $p_hi
+        diffusion n [expr {$c(i4_c0) - $e}] $n_lo [expr {$c(i4_c1) + $e}] $n_hi_inv
+    }
 
     # ------------------------------------------------------------
     # Poly: full columns cross both diffusions
@@ -122,33 +143,49 @@ proc mirror_adder {name x0} {
     }
 
     # inverter fingers: one over both diffusions, one over the pfet only
-    foreach x [list $c(i1_g1) $c(i4_g0)] {
-        poly_column $x $poly_bot $poly_top
-        gates_on n $x $n_lo $n_hi_inv
-        gates_on p $x $p_lo_inv $p_hi
+    set inverters {}
+    if {[llength $weak_cout] == 2} {
+        # The pfet's poly is widened down to the pad, so that no notch is
+        # left between the pad and the longer gate.
+        poly_column $c(i1_g1) $poly_bot $poly_top
+        gates_on n $c(i1_g1) $n_lo $n_hi $weak_nl
+        gates_on p $c(i1_g1) $p_lo $p_hi $weak_pl
+        vbar poly $c(i1_g1) $weak_pl $pad_y $p_lo
+        poly_pad $c(i1_g1) $pad_y
+    } else {
+        lappend inverters [list $c(i1_g1) $c(i1_g0)]
     }
-    foreach x [list $c(i1_g0) $c(i4_g1)] {
-        poly_column $x 0.995 $poly_top
-        gates_on p $x $p_lo_inv $p_hi
+    if {$sum_inverter} { lappend inverters [list $c(i4_g0) $c(i4_g1)] }
+    foreach pair $inverters {
+        lassign $pair both upper
+        poly_column $both $poly_bot $poly_top
+        gates_on n $both $n_lo $n_hi_inv
+        gates_on p $both $p_lo_inv $p_hi
+        poly_column $upper 0.995 $poly_top
+        gates_on p $upper $p_lo_inv $p_hi
+        fork {*}[lsort -real $pair]
+        poly_pad $both $pad_y
     }
 
     # fork bars join finger pairs in the middle band
-    fork $c(i1_g0) $c(i1_g1)
-    fork $c(i4_g0) $c(i4_g1)
     fork $c(x_g1)  $c(x_g2)
     fork $c(s_g3)  $c(s_g4)
 
     # poly contacts: one pad a gate net and finger group
-    foreach x [list $c(i1_g1) $c(x_g0) $c(x_g1) $c(x_g3) $c(y_g0) \
-                   $c(s_g0) $c(s_g1) $c(s_g2) $c(s_g3) $c(s_g5) $c(s_g6) $c(i4_g0)] {
+    foreach x [list $c(x_g0) $c(x_g1) $c(x_g3) $c(y_g0) \
+                   $c(s_g0) $c(s_g1) $c(s_g2) $c(s_g3) $c(s_g5) $c(s_g6)] {
         poly_pad $x $pad_y
     }
 
     # ------------------------------------------------------------
     # Diffusion contacts
     # ------------------------------------------------------------
-    supply_p $c(i1_c0) $p_cuts
-    link     $c(i1_c1) $n_cuts_inv $p_cuts
+    if {[llength $weak_cout] == 2} {
+        link     $c(i1_c1) $n_cut $p_cuts
+    } else {
+        supply_p $c(i1_c0) $p_cuts
+        link     $c(i1_c1) $n_cuts_inv $p_cuts
+    }
     supply_n $c(i1_c2) $n_cut
     supply_p $c(i1_c2) $p_cuts
 
@@ -176,10 +213,12 @@ proc mirror_adder {name x0} {
     signal n $c(s_c7) $n_cut
     signal p $c(s_c7) $p_cuts
 
-    supply_n $c(i4_c0) $n_cut
-    supply_p $c(i4_c0) $p_cuts
-    link     $c(i4_c1) $n_cuts_inv $p_cuts
-    supply_p $c(i4_c2) $p_cuts
+    if {$sum_inverter} {
+        supply_n $c(i4_c0) $n_cut
+        supply_p $c(i4_c0) $p_cuts
+        link     $c(i4_c1) $n_cuts_inv $p_cuts
+        supply_p $c(i4_c2) $p_cuts
+    }
 
     # ------------------------------------------------------------
     # li1 on the poly pads
@@ -188,9 +227,10 @@ proc mirror_adder {name x0} {
     foreach x [list $c(x_g1) $c(s_g3)] {
         vbar locali $x 0.17 0.755 1.325
     }
-    foreach x [list $c(x_g0) $c(x_g3) $c(s_g2) $c(s_g5) $c(i1_g1) $c(s_g0) $c(i4_g0)] {
+    foreach x [list $c(x_g0) $c(x_g3) $c(s_g2) $c(s_g5) $c(i1_g1) $c(s_g0)] {
         vbar locali $x 0.17 0.995 1.325
     }
+    if {$sum_inverter} { vbar locali $c(i4_g0) 0.17 0.995 1.325 }
     foreach x [list $c(y_g0) $c(s_g1) $c(s_g6)] {
         vbar locali $x 0.17 0.995 1.575
     }
@@ -231,10 +271,12 @@ proc mirror_adder {name x0} {
     track $m_p2 $c(x_c0) $c(y_c1)
 
     # Sb from the sum island to its inverter, then down to the pad
-    landing $c(s_c1) $m_p2
-    track $m_p2 $c(s_c1) $c(i4_g0)
-    landing $c(i4_g0) $pad_y
-    vbar metal1 $c(i4_g0) 0.23 $pad_y [expr {$m_p2 + 0.07}]
+    if {$sum_inverter} {
+        landing $c(s_c1) $m_p2
+        track $m_p2 $c(s_c1) $c(i4_g0)
+        landing $c(i4_g0) $pad_y
+        vbar metal1 $c(i4_g0) 0.23 $pad_y [expr {$m_p2 + 0.07}]
+    }
 }
 
 # ------------------------------------------------------------
