@@ -5,10 +5,14 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/arith.toml
 CELLS    := FA_X1 CMP42_X1 SRBA_X1P RBA_X1
+KIT      := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__or2_1 \
+            sky130_fd_sc_hd__xor2_1
+BENCHES  := fa_x1 cmp42_x1 srba_x1p rba_x1
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT:%=build/extracted/%.spice)
+DECKS     := $(BENCHES:%=build/benches/%.sp)
 
 # aplint builds with its registry cache and target under build/, so that
 # an empty HOME works and a fault copy of the project carries the binary
@@ -17,10 +21,10 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 APLINT  := build/target/release/aplint
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all cells extract aplint lint kit-list sizing models test signoff check clean
+.PHONY: all cells extract benches aplint lint kit-list sizing models test signoff check clean
 .DELETE_ON_ERROR:
 
-all: aplint cells extract lint
+all: aplint cells extract benches lint
 
 cells: $(GDS) $(LEF)
 
@@ -49,6 +53,20 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice
 	test -s $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# the kit references of the own benches, extracted as the cells are
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract $(CONFIG) sky130_fd_sc_hd__$*
+	test -s $@
+
+# ------------------------------------------------------------
+# Own benches: generated decks, committed under benches/
+# ------------------------------------------------------------
+benches: $(DECKS)
+
+$(DECKS) &: benches/generate.py cells/lib/library.py cells/lib/study.py \
+            $(wildcard cells/*/*.spice)
+	python3 benches/generate.py build/benches
 
 # ------------------------------------------------------------
 # aplint
@@ -95,7 +113,7 @@ models:
 # ------------------------------------------------------------
 # Tests of the project's own studies and measurements
 # ------------------------------------------------------------
-test: $(APLINT) cells
+test: $(APLINT) cells extract benches
 	cd aplint && cargo test --release --locked --quiet
 	python3 -m unittest discover -s tests -v
 
