@@ -47,6 +47,11 @@ specification and the kit reference that they are measured against.
      - 14
      - 24
      - sky130_fd_sc_hd__xor2_1 and or2_1 (12)
+   * - RBA_X1
+     - redundant-binary adder digit
+     - 54
+     - 56
+     - two sky130_fd_sc_hd__fa_1 and three inv_1 (41)
 
 2. FA_X1 full adder
 -------------------
@@ -186,9 +191,8 @@ is 365 ps at tt_025C_1v80 and 588 ps at ss_100C_1v60 (B to SUM), against
 308 ps and 482 ps for the same circuit at L = 0.15 um with the kit's
 inverter sizes. The input gate area W x L is 3.27 um² over the three
 inputs, 39% more than the 2.34 um² at L = 0.15 um. These are schematic
-figures. The figures
-after extraction come from the cell's own bench and from characterisation,
-which are not built yet.
+figures. The figures after extraction are those of the cell's own bench in
+Section 6.
 
 2.5 Layout
 ~~~~~~~~~~
@@ -227,8 +231,8 @@ abutment, lvs, pex, lef, original and rebuilt.
    * - fa_x1_area_to_kit
      - 1.69
 
-Delay, balance, skew and energy after extraction, the Liberty views and the
-cell's place in the routed block are open items, listed in signoff/pending.
+The Liberty views and the cell's place in the routed block are open items,
+listed in signoff/pending.
 
 3. CMP42_X1 4:2 compressor
 --------------------------

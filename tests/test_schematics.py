@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import second_sim
 
 ROOT  = Path(__file__).resolve().parents[1]
-CELLS = ("FA_X1", "CMP42_X1", "SRBA_X1P")
+CELLS = ("FA_X1", "CMP42_X1", "SRBA_X1P", "RBA_X1")
 
 
 class Schematics(unittest.TestCase):

@@ -94,6 +94,8 @@ xp32 p10  bnb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 * ------------------------------------------------------------
 * second adder's carry inverter: CP
 * ------------------------------------------------------------
+* One finger of each, both long, so that CP has the drive of the SN stage
+* and the two outputs slow down alike under load.
 xn33 CP   c2b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.65
 xp33 CP   c2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.25
 
