@@ -603,3 +603,403 @@ abutment, lvs, pex, lef, original and rebuilt.
      - 8.11
    * - srba_x1p_area_to_kit
      - 1.17
+
+5. RBA_X1 redundant-binary adder digit
+--------------------------------------
+
+5.1 Function
+~~~~~~~~~~~~
+
+RBA_X1 adds two redundant-binary digits, a = AP - AN and b = BP - BN, each of
+value -1, 0 or +1. With t = AP ^ AN ^ BP ^ BN, HOUT = maj(AP, !AN, BP),
+SN = !(t ^ HIN) and CP = t ? HIN : !BN, so that
+AP - AN + BP - BN + HIN + 1 = 2 (CP + HOUT) - SN. SN is the negative bit of
+the result digit, and CP becomes the positive bit of the digit above. HOUT
+feeds HIN of the digit above and does not depend on HIN, so a row of digits
+has no carry chain. A row adds two redundant-binary numbers exactly when the
+lowest digit has HIN = 1 and the digit above the row is CP + HOUT - 1 of the
+top digit, which the models test checks for a row of three digits over every
+digit encoding of both operands. The kit reference is two
+sky130_fd_sc_hd__fa_1 and three sky130_fd_sc_hd__inv_1.
+
+5.2 Pins
+~~~~~~~~
+
+The pins are listed below, with the lattice point that each holds as in
+Section 2.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Lattice point (um)
+   * - AP
+     - input
+     - met1 track at y = 0.84
+     - (2.53, 0.85)
+   * - AN
+     - input
+     - li1 pad
+     - (0.23, 1.19)
+   * - BP
+     - input
+     - met1 track at y = 1.165
+     - (11.73, 1.19)
+   * - BN
+     - input
+     - li1 pad
+     - (24.15, 1.53)
+   * - HIN
+     - input
+     - met1 track at y = 1.165
+     - (23.69, 1.19)
+   * - CP
+     - output
+     - li1
+     - (13.57, 0.51)
+   * - HOUT
+     - output
+     - li1
+     - (1.61, 0.51)
+   * - SN
+     - output
+     - li1
+     - (20.01, 2.21)
+   * - VPWR, VGND
+     - supply
+     - met1 and li1 rails
+     -
+   * - VPB, VNB
+     - body
+     - nwell, pwell
+     -
+
+5.3 Circuit
+~~~~~~~~~~~
+
+RBA_X1 is the compressor of Section 3.3 with AN and BN inverted at the
+inputs and SUM inverted at the output. The first adder takes AP, BP and
+anb = !AN and gives HOUT and s1. anb is the latest of its inputs, so it
+drives the devices that FA_X1 gives to CIN. The second adder takes
+bnb = !BN, HIN and s1. Its sum stage node is !(t ^ HIN), which is SN, so that
+stage drives the SN pin itself and the digit needs no SUM inverter, and CP
+is an inverter from the second carry node. The cell holds 60 devices.
+
+The SN stage drives its output through up to three devices in series. With
+the CP inverter of CMP42_X1 (0.55 um and two 0.84 um fingers), the skew of
+Section 6.3 of the specification reached 0.76 at the largest load at
+tt_025C_1v80 (SN 3744 ps against CP 893 ps from HIN) in a run of the study
+of Section 5.4 on that schematic, which is not kept. The CP inverter is
+therefore one pfet finger and one nfet, both lengthened to the drive of the
+SN stage, so that both outputs slow down alike under load. The device sizes
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Count
+     - W (um)
+     - L (um)
+   * - input inverter nfets (AN, BN)
+     - 2
+     - 0.42
+     - 0.15
+   * - input inverter pfets (AN, BN)
+     - 2
+     - 1.0
+     - 0.15
+   * - carry and sum stage nfets, both adders
+     - 24
+     - 0.42
+     - 0.35
+   * - carry and sum stage pfets, both adders
+     - 24
+     - 1.0
+     - 0.15
+   * - HOUT and s1 inverter nfets
+     - 2
+     - 0.55
+     - 0.15
+   * - HOUT and s1 inverter pfets, two fingers each
+     - 4
+     - 0.84
+     - 0.15
+   * - CP inverter nfet
+     - 1
+     - 0.42
+     - 0.65
+   * - CP inverter pfet
+     - 1
+     - 1.0
+     - 0.25
+
+5.4 Sizing
+~~~~~~~~~~
+
+The sizes were chosen on the schematic before layout by
+``python3 cells/RBA_X1/sizing.py`` (part of ``make sizing``), whose whole
+table is in cells/RBA_X1/sizing.txt. It runs the shared arc study
+cells/lib/study.py under the conditions of Section 2.4 on every arc from the
+five inputs to the three outputs, with every output loaded alike, and it
+measures the skew between SN and CP. The mirror stages keep the sizing of
+CMP42_X1, and the study varies the channel lengths of the CP inverter. The
+worst figures of each sizing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CP inverter pfet L, nfet L (um)
+     - tt_025C_1v80 ratio
+     - ss_100C_1v60 ratio
+     - Skew, tt and ss
+   * - 0.25, 0.50
+     - 0.924 to 1.173
+     - 0.907 to 1.223
+     - 0.432, 0.472
+   * - 0.25, 0.65 (chosen)
+     - 0.924 to 1.173
+     - 0.897 to 1.227
+     - 0.427, 0.409
+   * - 0.30, 0.80
+     - 0.924 to 1.174
+     - 0.907 to 1.268
+     - 0.308, 0.317
+
+The chosen sizing has the best margin of the three, +0.081, which is set by
+the ratio of 1.227 of HIN to CP at ss_100C_1v60 and light load. Its skew
+meets the limit of 0.50 at every point, and its largest skew is at the
+largest load. A longer CP inverter lowers the skew further but raises that
+ratio. The slowest delay at 0.06 ns and 5 fF is 767 ps at tt_025C_1v80 and
+1214 ps at ss_100C_1v60 (AN to SN). These are schematic figures.
+
+The three candidates were picked from quicker runs of the same study, with a
+largest time step of 10 ps and the 0.06 ns slew only, over nine sizings at
+tt_025C_1v80 and seven at ss_100C_1v60. An earlier run at tt_025C_1v80 only,
+with the first CP inverter, varied the input inverter nfets from 0.15 to
+0.25 um long, which moved the worst ratio by less than 0.005 and left the
+skew at 0.76, so they keep 0.15 um. Those runs are not kept.
+
+5.5 Layout
+~~~~~~~~~~
+
+RBA_X1 is 54 sites wide (24.84 um), an area of 67.56 um², against 41 sites
+and 51.30 um² for two fa_1 and three inv_1, which is 1.32 times the kit
+reference and within the specification's limit of 56 sites. From left to
+right it holds the AN inverter, the first adder, the second adder and the BN
+inverter. Both adders are drawn by the shared procedure of
+cells/lib/mirror_adder.tcl, the second without its SUM inverter and with the
+one-finger CP inverter. anb runs on the first adder's CIN track, which is
+extended left to the AN inverter, and bnb on the second adder's A track,
+extended right to the BN inverter. s1 leaves the first adder's SUM link in
+li1 below the pfets and rises in met1 at that inverter's outer contact to the
+second adder's CIN track. AN and BN are li1 pins on their poly pads. BN
+reaches its lattice point at row 1.53, above the HIN track, and SN takes a
+tab at row 2.21 from the second sum link, above the pfet tracks.
+
+5.6 Sign-off figures
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of ``signoff run signoff/arith.toml``
+(signoff 1.6c) on the layout of this landing, in which RBA_X1 passed drc,
+abutment, lvs, pex, lef, original and rebuilt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - RBA_X1.area_um2
+     - 67.56
+   * - RBA_X1.wiring_fF (extracted wiring capacitance)
+     - 35.77
+   * - rba_x1_area_to_kit
+     - 1.32
+
+6. Bench figures after extraction
+---------------------------------
+
+6.1 Conditions
+~~~~~~~~~~~~~~
+
+Each central cell has its own bench under benches/, which signoff runs on
+the extracted netlist at tt_025C_1v80 and ss_100C_1v60. The decks are written
+by benches/generate.py (``make benches``) from the cells' pins and equations.
+Each input is driven by a straight ramp of 50 ps from 20% to 80% of the
+supply, and each output is loaded with 5 fF. The inputs follow one sequence
+of 5 ns steps, each changing one input. For each input in turn, the other
+inputs walk their states in Gray-code order, and at each state the input
+rises and falls. Every input therefore toggles from every state of the
+others, and every arc is measured at every side state, from 50% of the input
+to 50% of the output.
+
+The same deck simulates the kit reference of Section 1 under the same
+conditions and on its own supply, from the netlists that
+``signoff extract`` writes for the kit cells, joined as the cell's equations
+join them. benches/figures.py forms the figures below for both circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ratio_min, ratio_max
+     - least and greatest rise over fall delay of any arc and unateness, each
+       edge at its slowest side state
+   * - skew
+     - for each input, the difference of its slowest delays to the two
+       outputs of Section 6.3 of the specification over the larger, worst
+       input
+   * - delay_max
+     - slowest arc (ps)
+   * - energy
+     - supply energy over the sequence for each step (fJ)
+   * - delay_to_kit, energy_to_kit
+     - the cell's delay_max and energy over those of its kit reference
+
+6.2 Results
+~~~~~~~~~~~
+
+The figures below are those of ``signoff run signoff/arith.toml``
+(signoff 1.6c) on the layouts of this landing. Every binding row of the
+specification (ratio within 0.75 to 1.33 and skew within the limit of
+Section 6.3) is met by the four cells at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Ratio
+     - Skew (limit)
+     - delay_max (ps), kit
+     - delay_to_kit
+     - Energy (fJ), kit
+     - energy_to_kit
+   * - FA_X1
+     - tt_025C_1v80
+     - 0.887 to 1.026
+     - 0.417 (0.60)
+     - 516, 606
+     - 0.85
+     - 42.8, 32.7
+     - 1.31
+   * - FA_X1
+     - ss_100C_1v60
+     - 0.938 to 1.147
+     - 0.396 (0.60)
+     - 849, 1049
+     - 0.81
+     - 34.2, 26.0
+     - 1.32
+   * - CMP42_X1
+     - tt_025C_1v80
+     - 0.889 to 1.038
+     - 0.387 (0.50)
+     - 1064, 1145
+     - 0.93
+     - 76.2, 57.9
+     - 1.32
+   * - CMP42_X1
+     - ss_100C_1v60
+     - 0.936 to 1.147
+     - 0.378 (0.50)
+     - 1744, 1990
+     - 0.88
+     - 60.8, 45.9
+     - 1.33
+   * - SRBA_X1P
+     - tt_025C_1v80
+     - 0.896 to 1.100
+     - 0.051 (0.25)
+     - 311, 259
+     - 1.20
+     - 34.5, 32.3
+     - 1.07
+   * - SRBA_X1P
+     - ss_100C_1v60
+     - 0.921 to 1.060
+     - 0.054 (0.25)
+     - 497, 438
+     - 1.13
+     - 27.7, 26.1
+     - 1.06
+   * - RBA_X1
+     - tt_025C_1v80
+     - 0.973 to 1.122
+     - 0.057 (0.50)
+     - 1095, 1194
+     - 0.92
+     - 72.9, 68.7
+     - 1.06
+   * - RBA_X1
+     - ss_100C_1v60
+     - 0.913 to 1.161
+     - 0.029 (0.50)
+     - 1796, 2062
+     - 0.87
+     - 58.1, 54.4
+     - 1.07
+
+The ratios of the kit references on the same benches run from 0.37 to 1.45
+(fa_1), 0.37 to 1.32 (two fa_1), 0.38 to 2.47 (xor2_1 and or2_1) and 0.40
+to 2.66 (two fa_1 and three inv_1) over both corners. Every arith cell lies
+inside the specification's aim of 0.85 to 1.18. FA_X1, CMP42_X1 and RBA_X1
+are faster than their references, and SRBA_X1P is 13% to 20% slower than
+xor2_1 beside or2_1. Every cell draws more energy than its reference, 6% to
+7% more for SRBA_X1P and RBA_X1 and 31% to 33% more for FA_X1 and CMP42_X1,
+whose stage nfets carry the longer channel of Section 2.4. The skews of
+FA_X1 and CMP42_X1 meet their limits but not the aims of 0.30 and 0.25.
+These misses of the stretch rows are printed by signoff and gate nothing.
+
+Extraction slows the cells and the references alike. FA_X1's slowest arc
+is 516 ps on the bench against 365 ps on the schematic in Section 2.4, and
+RBA_X1's slowest arc, AN to SN, is 1095 ps against 767 ps, because SN is
+driven by the sum stage through the cell's own wiring.
+
+6.3 Checks of the bench figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each kind of bench figure is compared with a second simulation of FA_X1 at
+tt_025C_1v80 by tests/test_bench_second_sim.py. Delays, the ratio and the
+skew come from a hand-written deck of plain transients from the DC state
+(tests/cases/fa_x1_bench_tt.sp) on the same extracted netlists. The energy
+is the C V² of the 5 fF loads over the output rises of the sequence, 27 of
+them, counted from the equations, plus the internal energy from a second run
+of the bench with its loads removed, which integrates the supply charge
+rather than the power. The loads take 437.4 fJ over the sequence, and the
+internal energy is 1092.7 fJ for FA_X1 and 731.5 fJ for fa_1. The figures
+below were read from that test's run on this landing, and the test requires
+each pair to agree within 3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second simulation
+     - Bench
+   * - delay_max (A falls at B CIN = 10, SUM rises), ps
+     - 519.7
+     - 515.6
+   * - ratio of A to SUM, positive unate
+     - 0.883
+     - 0.888
+   * - skew of CIN over its 12 arcs
+     - 0.425
+     - 0.417
+   * - fa_1 slowest arc (A falls at B CIN = 01), ps
+     - 609.0
+     - 605.6
+   * - energy of FA_X1, fJ a step
+     - 42.50
+     - 42.82
+   * - energy of fa_1, fJ a step
+     - 32.47
+     - 32.73
+
+Single arcs differ by up to 9% between the bench and a transient from the DC
+state, because nodes inside the mirror stacks keep the charge of the
+sequence's earlier steps. The compared figures are the slowest ones, which
+agree within 2%.
