@@ -22,8 +22,8 @@ sign-off command. Two commands build and test everything:
 `make check` is the test command that CI runs (`.ci/run` installs what it
 needs and calls it). It runs aplint on the library (a failing cell stops it),
 the exhaustive test of the Verilog models against the equations of the
-specification, aplint's own tests and the tests of the project's studies
-and faults, lists
+specification, aplint's own tests and the tests of the project's studies,
+benches and faults, lists
 the kit's cells with aplint (`make kit-list`, not gated), prints the open
 items and runs `signoff run signoff/arith.toml` whole, and its last line is
 signoff's verdict. Only a last line of
@@ -36,10 +36,11 @@ everything that failed is listed in `signoff/pending` with its reason.
 |---|---|
 | aplint/ | the Rust crate of aplint, the library checker (doc/aplint.rst is its manual) |
 | spec/ | aplint's specification file of the arith library |
-| cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder body and the arc study in cells/lib |
+| cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder body, the central cells' equations and the arc study in cells/lib |
+| benches/ | the own bench of each central cell beside its kit reference, which signoff runs after extraction; the decks are written by benches/generate.py (`make benches`) and their figures by benches/figures.py |
 | lef/, verilog/ | committed views, each equal to its rebuilt copy |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
-| tests/ | tests of the sizing studies, of aplint's reports and of the fault margins, and the exhaustive test of the Verilog models against the equations (tests/models, `make models`); tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
+| tests/ | tests of the sizing studies, of the benches and their second simulations, of aplint's reports and of the fault margins, and the exhaustive test of the Verilog models against the equations (tests/models, `make models`); tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
 | doc/ | datasheet, aplint manual, the kit list summary and the design review table |
 
 Build output goes to build/ and is never committed.
