@@ -16,13 +16,9 @@ set width [expr {ceil(($two(i4_c2) + 0.125 + 0.135) / $row(site) - 1e-6) * $row(
 # ------------------------------------------------------------
 # s1 between the adders
 # ------------------------------------------------------------
-# The first SUM link runs right in li1 below the pfets to a landing between
-# the adders, and met1 rises from there to the second adder's CIN track.
+# s1 rises midway between the adders
 set s1_x [expr {($one(i4_c2) + $two(i1_c0)) / 2.0}]
-rect locali $one(i4_c1) 0.40 [expr {$s1_x + 0.085}] 0.62
-landing $s1_x 0.51
-vbar metal1 $s1_x 0.14 0.51 [expr {$m_c + 0.07}]
-track $m_c $s1_x $two(y_g0)
+chain_sum one two $s1_x
 
 # ------------------------------------------------------------
 # Pins widened to hold a routing lattice point
@@ -58,14 +54,6 @@ wells $width
 rect pwell 0.145 -0.085 0.315 0.085
 
 # labels sit on plain metal between the landings
-proc midpoint {a b} { return [expr {($a + $b) / 2.0}] }
-proc track_label {name x y index} {
-    pin $name metal1 [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}] \
-        $index signal input
-}
-proc tab_label {name x index} {
-    pin $name locali [expr {$x - 0.085}] 0.51 [expr {$x + 0.085}] 0.67 $index signal output
-}
 track_label X1  [midpoint $one(x_g1) $one(s_g3)] $m_a 1
 track_label X2  [midpoint $one(x_g0) $one(x_g3)] $m_b 2
 track_label X3  [midpoint $one(y_g0) $one(s_g1)] $m_c 3

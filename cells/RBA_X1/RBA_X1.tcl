@@ -66,14 +66,9 @@ track $m_c $an_k1 $one(y_g0)
 landing $bn_k1 $m_a
 track $m_a $two(s_g3) $bn_k1
 
-# The first SUM link runs right in li1 below the pfets to a landing under
-# its inverter's outer contact, clear of the CP link, and met1 rises from
-# there to the second adder's CIN track.
+# s1 rises under the SUM inverter's outer contact, clear of the CP link
 set s1_x $one(i4_c2)
-rect locali $one(i4_c1) 0.40 [expr {$s1_x + 0.085}] 0.62
-landing $s1_x 0.51
-vbar metal1 $s1_x 0.14 0.51 [expr {$m_c + 0.07}]
-track $m_c $s1_x $two(y_g0)
+chain_sum one two $s1_x
 
 # ------------------------------------------------------------
 # Pins widened to hold a routing lattice point
@@ -83,13 +78,6 @@ track $m_c $s1_x $two(y_g0)
 # tab from its pad, each 0.17 um clear of every other li1 bar. AP, BP and
 # HIN take a via block on their tracks.
 set lattice [lattice $width]
-proc tab {xa xb y} {
-    rect locali [expr {min($xa, $xb) - 0.085}] [expr {$y - 0.085}] \
-                [expr {max($xa, $xb) + 0.085}] [expr {$y + 0.085}]
-}
-proc tab_column {lattice prefer lo hi} {
-    return [pin_column $lattice $prefer [list [list -100 $lo] [list $hi 100]]]
-}
 set clear [expr {0.085 + 0.17 + 0.085}]
 
 set hout_column [tab_column $lattice $one(i1_c1) [expr {$an_k1 + $clear}] \
@@ -135,14 +123,6 @@ wells $width
 rect pwell 0.145 -0.085 0.315 0.085
 
 # labels sit on plain metal between the landings
-proc midpoint {a b} { return [expr {($a + $b) / 2.0}] }
-proc track_label {name x y index} {
-    pin $name metal1 [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}] \
-        $index signal input
-}
-proc tab_label {name x index} {
-    pin $name locali [expr {$x - 0.085}] 0.51 [expr {$x + 0.085}] 0.67 $index signal output
-}
 track_label AP  [midpoint $one(x_g1) $one(s_g3)] $m_a 1
 pin AN locali [expr {$an_g - 0.085}] 1.075 [expr {$an_g + 0.085}] 1.245 2 signal input
 track_label BP  [midpoint $one(x_g0) $one(x_g3)] $m_b 3

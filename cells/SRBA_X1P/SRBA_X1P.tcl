@@ -160,20 +160,12 @@ track $m_p $k3 $k7
 # B and SN also run in met1, so each takes the met1 part of M1M2_PR on its
 # track: B at row 1.53 left of the p2 track, SN at row 0.51.
 set lattice [lattice $width]
-# the nearest column from lo to hi, as pin_column picks one outside spans
-proc tab_column {lattice prefer lo hi} {
-    return [pin_column $lattice $prefer [list [list -100 $lo] [list $hi 100]]]
-}
 set clear [expr {0.085 + 0.17 + 0.085}]
 set b_column  [tab_column $lattice $g_b  [expr {$k0 + $clear}] [expr {$k1 - $clear}]]
 set a_column  [tab_column $lattice $g_a1 [expr {$k1 + $clear}] [expr {$g_b1 - $clear}]]
 set sn_column [tab_column $lattice $k6   [expr {$k5 + $clear}] [expr {$k7 - $clear}]]
 set cp_column [tab_column $lattice $k9   [expr {$k8 + $clear}] [expr {$width - 0.17}]]
 
-proc tab {xa xb y} {
-    rect locali [expr {min($xa, $xb) - 0.085}] [expr {$y - 0.085}] \
-                [expr {max($xa, $xb) + 0.085}] [expr {$y + 0.085}]
-}
 tab $g_b  $b_column  1.19
 tab $g_a1 $a_column  1.19
 tab $k6   $sn_column 0.51

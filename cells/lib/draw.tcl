@@ -210,6 +210,17 @@ proc pin {name layer x1 y1 x2 y2 index use direction} {
     port class $direction
 }
 
+# labels on plain metal: a met1 input track, or an li1 output link above
+# its tab at row 0.51
+proc midpoint {a b} { return [expr {($a + $b) / 2.0}] }
+proc track_label {name x y index} {
+    pin $name metal1 [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}] \
+        $index signal input
+}
+proc tab_label {name x index} {
+    pin $name locali [expr {$x - 0.085}] 0.51 [expr {$x + 0.085}] 0.67 $index signal output
+}
+
 # ------------------------------------------------------------
 # Pin columns
 # ------------------------------------------------------------
@@ -262,6 +273,15 @@ proc pin_column {lattice prefer spans} {
     }
     if {$best eq ""} { error "no routing column holds a pin block clear of $spans" }
     return $best
+}
+# the nearest column from lo to hi, as pin_column picks one outside spans
+proc tab_column {lattice prefer lo hi} {
+    return [pin_column $lattice $prefer [list [list -100 $lo] [list $hi 100]]]
+}
+# an li1 tab along a row from a pin's bar to its column
+proc tab {xa xb y} {
+    rect locali [expr {min($xa, $xb) - 0.085}] [expr {$y - 0.085}] \
+                [expr {max($xa, $xb) + 0.085}] [expr {$y + 0.085}]
 }
 proc via_block {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]

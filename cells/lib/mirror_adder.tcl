@@ -280,6 +280,20 @@ proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
 }
 
 # ------------------------------------------------------------
+# One adder's SUM into the next adder's CIN
+# ------------------------------------------------------------
+# The SUM link runs right in li1 below the pfets to a landing at x, and met1
+# rises from there to the next adder's CIN track, which is extended to meet it.
+proc chain_sum {from to x} {
+    upvar #0 $from first $to second
+    global m_c
+    rect locali $first(i4_c1) 0.40 [expr {$x + 0.085}] 0.62
+    landing $x 0.51
+    vbar metal1 $x 0.14 0.51 [expr {$m_c + 0.07}]
+    track $m_c $x $second(y_g0)
+}
+
+# ------------------------------------------------------------
 # Input pin columns
 # ------------------------------------------------------------
 # pin columns on an adder's A, B and CIN tracks, with every block right of
