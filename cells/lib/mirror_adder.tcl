@@ -58,7 +58,8 @@ proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
     global m_n m_a m_b m_c m_p m_p2 ln cg lg gg gap
 
     # COUT inverter: VDD | Cb | COUT | Cb | VDD/GND
-    if {[llength $weak_cout] == 2} {
+    set weak [expr {[llength $weak_cout] == 2}]
+    if {$weak} {
         # COUT | Cb | GND/VDD, the contacts cleared for the longer nfet
         lassign $weak_cout weak_pl weak_nl
         set weak_cg  [expr {0.14 + max($weak_pl, $weak_nl) / 2.0}]
@@ -112,7 +113,7 @@ proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
     # Diffusion
     # ------------------------------------------------------------
     set e 0.125
-    if {[llength $weak_cout] == 2} {
+    if {$weak} {
         diffusion p [expr {$c(i1_c1) - $e}] $p_lo [expr {$c(i1_c2) + $e}] $p_hi
         diffusion n [expr {$c(i1_c1) - $e}] $n_lo [expr {$c(i1_c2) + $e}] $n_hi
     } else {
@@ -144,7 +145,7 @@ proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
 
     # inverter fingers: one over both diffusions, one over the pfet only
     set inverters {}
-    if {[llength $weak_cout] == 2} {
+    if {$weak} {
         # The pfet's poly is widened down to the pad, so that no notch is
         # left between the pad and the longer gate.
         poly_column $c(i1_g1) $poly_bot $poly_top
@@ -180,7 +181,7 @@ proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
     # ------------------------------------------------------------
     # Diffusion contacts
     # ------------------------------------------------------------
-    if {[llength $weak_cout] == 2} {
+    if {$weak} {
         link     $c(i1_c1) $n_cut $p_cuts
     } else {
         supply_p $c(i1_c0) $p_cuts
