@@ -35,7 +35,7 @@ rect locali $two(i4_c1) 0.40 [expr {$sum_column + 0.085}] 0.62
 
 lassign [input_columns one $lattice $one(y_g0) -100] x1_column x2_column x3_column
 # the second adder's blocks clear the s1 landing by a block, a space and a landing
-lassign [input_columns two $lattice $s1_x [expr {$s1_x + 0.16 + 0.14 + 0.145}]] x4_column cin_column
+lassign [input_columns two $lattice $s1_x [expr {$s1_x + $landing_reach}]] x4_column cin_column
 
 pin_block $x1_column 0.85 $m_a $one(x_g1) $one(s_g3)
 pin_block $x2_column 1.19 $m_b $one(x_g0) $one(s_g5)

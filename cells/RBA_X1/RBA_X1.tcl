@@ -13,7 +13,7 @@ begin_cell RBA_X1
 # Each input inverter is one nfet of 0.42 and one pfet finger of 1.0, with
 # its supply contact on the outer side.
 set l_input   0.15
-set cg_input  [expr {max(0.24, 0.14 + $l_input / 2.0)}]
+set cg_input  [contact_gate $l_input]
 
 set an_k0 0.26
 set an_g  [after $an_k0 $cg_input]
@@ -100,11 +100,10 @@ vbar locali $bn_g 0.17 0.995 1.615
 lassign [input_columns one $lattice $an_k1 -100] ap_column bp_column
 
 # HIN on the second adder's B track, clear of the s1 track and the bnb landing
-set landing_reach [expr {0.16 + 0.14 + 0.145}]
 set hin_column [pin_column $lattice $two(s_g5) [concat \
     [list [list -100 [expr {$s1_x + $landing_reach}]]] \
     [list [list [expr {$width - 0.23 - 1e-6}] 100]] \
-    [along [expr {$s1_x - 0.145}] [expr {$two(s_g6) + 0.145}] [expr {0.16 + 0.14}]] \
+    [along [expr {$s1_x - 0.145}] [expr {$two(s_g6) + 0.145}] $track_reach] \
     [near [list $two(x_g1) $two(s_g3) $bn_k1] $landing_reach] \
     [beside [list $two(x_g0) $two(x_g3) $two(s_g2) $two(s_g5)]]]]
 

@@ -29,36 +29,34 @@ set m_p       1.86
 # ------------------------------------------------------------
 # Columns (x, um)
 # ------------------------------------------------------------
-# centre to centre from a contact to a gate of length l, and to a pfet-only
-# finger across a gap in the nfet diffusion
-proc cg {l} { return [expr {max(0.24, 0.14 + $l / 2.0)}] }
 set l_nor    0.65
 set l_single 0.25
+# centre to centre to a pfet-only finger across a gap in the nfet diffusion
 set split    0.26
 set lg       0.34
 
 # nr stage: GND/nr | B | nr/p1 | A | GND/VDD
 set k0   0.26
-set g_b  [after $k0  [cg $l_nor]]
-set k1   [after $g_b [cg $l_nor]]
-set g_a  [after $k1  [cg $l_nor]]
-set k2   [after $g_a [cg $l_nor]]
+set g_b  [after $k0  [contact_gate $l_nor]]
+set k1   [after $g_b [contact_gate $l_nor]]
+set g_a  [after $k1  [contact_gate $l_nor]]
+set k2   [after $g_a [contact_gate $l_nor]]
 # SN gate: A finger over the pfet only, then the A-B stack
 set g_a1 [after $k2   $split]
 set k3   [after $g_a1 $split]
-set g_a2 [after $k3   [cg 0.15]]
-set k4   [after $g_a2 [cg 0.15]]
-set g_b1 [after $k4   [cg 0.15]]
-set k5   [after $g_b1 [cg 0.15]]
+set g_a2 [after $k3   [contact_gate 0.15]]
+set k4   [after $g_a2 [contact_gate 0.15]]
+set g_b1 [after $k4   [contact_gate 0.15]]
+set k5   [after $g_b1 [contact_gate 0.15]]
 # nr fingers of the SN gate around the SN link, the nfet on the second
 set g_r1 [after $k5   $split]
 set k6   [after $g_r1 $lg]
-set g_r2 [after $k6   [cg $l_single]]
-set k7   [after $g_r2 [cg $l_single]]
+set g_r2 [after $k6   [contact_gate $l_single]]
+set k7   [after $g_r2 [contact_gate $l_single]]
 # second B finger over the pfet only, then the CP inverter
 set g_b2 [after $k7   $split]
 set k8   [after $g_b2 $split]
-set g_cp [after $k8   [cg $l_single]]
+set g_cp [after $k8   [contact_gate $l_single]]
 set k9   [after $g_cp $lg]
 
 # whole sites, with the kit's 0.135 um from diffusion to the side edge
@@ -171,9 +169,8 @@ tab $g_a1 $a_column  1.19
 tab $k6   $sn_column 0.51
 tab $k9   $cp_column 0.51
 
-set landing_reach [expr {0.16 + 0.14 + 0.145}]
 set b_block  [pin_column $lattice $g_b1 [concat \
-    [along [expr {$k3 - 0.145}] [expr {$k7 + 0.145}] [expr {0.16 + 0.14}]] \
+    [along [expr {$k3 - 0.145}] [expr {$k7 + 0.145}] $track_reach] \
     [near [list $k0 $k1] $landing_reach]]]
 set sn_block [pin_column $lattice [expr {($k3 + $k6) / 2.0}] [beside [list $k3 $k6]]]
 pin_block $b_block  1.53 $m_b $g_b $g_b2

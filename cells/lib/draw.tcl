@@ -119,6 +119,11 @@ proc after {x step} {
     return [expr {$x + $step}]
 }
 
+# centre to centre from a contact to a gate of length l
+proc contact_gate {l} {
+    return [expr {max(0.24, 0.14 + $l / 2.0)}]
+}
+
 # fork bars join finger pairs in the middle band
 proc fork {xa xb} {
     rect poly [expr {$xa - 0.075}] 0.995 [expr {$xb + 0.075}] 1.145
@@ -274,6 +279,11 @@ proc pin_column {lattice prefer spans} {
     if {$best eq ""} { error "no routing column holds a pin block clear of $spans" }
     return $best
 }
+# reach from a block centre: half the block, the spacing, and half a landing
+# or half a track
+set landing_reach [expr {0.16 + 0.14 + 0.145}]
+set track_reach   [expr {0.16 + 0.14}]
+
 # the nearest column from lo to hi, as pin_column picks one outside spans
 proc tab_column {lattice prefer lo hi} {
     return [pin_column $lattice $prefer [list [list -100 $lo] [list $hi 100]]]

@@ -37,7 +37,7 @@ set ln        0.35
 
 # centre to centre: contact to gate, link to a gate with a pad, gate to gate
 # across an uncontacted node, and contact to contact across a diffusion gap
-set cg   [expr {max(0.24, 0.14 + $ln / 2.0)}]
+set cg   [contact_gate $ln]
 set lg   [expr {max(0.34, $cg)}]
 set gg   [expr {max(0.48, 0.21 + $ln)}]
 set gap  0.52
@@ -62,7 +62,7 @@ proc mirror_adder {name x0 {sum_inverter 1} {weak_cout {}}} {
     if {$weak} {
         # COUT | Cb | GND/VDD, the contacts cleared for the longer nfet
         lassign $weak_cout weak_pl weak_nl
-        set weak_cg  [expr {0.14 + max($weak_pl, $weak_nl) / 2.0}]
+        set weak_cg  [contact_gate [expr {max($weak_pl, $weak_nl)}]]
         set c(i1_c0) $x0
         set c(i1_g0) $x0
         set c(i1_c1) $x0
@@ -302,10 +302,7 @@ proc chain_sum {from to x} {
 # adder at c_from carries s1 and takes no pin.
 proc input_columns {name lattice c_from right_of} {
     upvar #0 $name c
-
-    # reach from a block centre: half the block, the spacing, half a landing
-    set landing_reach [expr {0.16 + 0.14 + 0.145}]
-    set track_reach   [expr {0.16 + 0.14}]
+    global landing_reach track_reach
 
     set m_n_landings [list $c(x_c3) $c(y_c0) $c(s_c0) $c(s_c5) $c(s_c7)]
     set a_landings   [list $c(x_g1) $c(s_g3)]
