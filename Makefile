@@ -21,7 +21,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 APLINT  := build/target/release/aplint
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all cells extract benches aplint lint kit-list sizing models test signoff check clean
+.PHONY: all cells extract benches aplint lint kit-list kit-list-hdll sizing models test signoff check clean
 .DELETE_ON_ERROR:
 
 all: aplint cells extract benches lint
@@ -82,16 +82,30 @@ lint: $(APLINT) $(GDS)
 	$(APLINT) check --spec spec/arith.toml $(GDS:%=--gds %) $(CELLS:%=--lef lef/%.lef) \
 	    --report build/aplint/arith.json --lyrdb build/aplint/arith.lyrdb
 
-# the kit's own cells, listed and not gated; the summary is committed
+# the kit's own cells, listed and not gated; the summaries are committed
+KIT_HDLL := $(PDK_ROOT)/sky130_fd_sc_hdll
+
 kit-list: $(APLINT)
 	mkdir -p build/aplint
-	$(APLINT) check --list --spec spec/arith.toml \
-	    --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef \
+	$(APLINT) check --list --spec spec/arith.toml --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds \
+	    --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef --lef $(KIT_LIB)/lef/sky130_ef_sc_hd.lef \
 	    --report build/aplint/kit.json > build/aplint/kit_list_full.txt
 	{ echo "# kit_list.txt: written by make kit-list, which runs aplint check --list"; \
-	  echo "# --spec spec/arith.toml over the GDS and LEF of sky130_fd_sc_hd in \$$PDK_ROOT"; \
+	  echo "# --spec spec/arith.toml over the GDS of sky130_fd_sc_hd in \$$PDK_ROOT and"; \
+	  echo "# its two LEFs, sky130_fd_sc_hd.lef and sky130_ef_sc_hd.lef"; \
 	  sed -n '/^[0-9]* cells, /,$$p' build/aplint/kit_list_full.txt; } > build/aplint/kit_list.txt
 	cat build/aplint/kit_list.txt
+
+kit-list-hdll: $(APLINT)
+	mkdir -p build/aplint
+	$(APLINT) check --list --spec spec/arith.toml --gds $(KIT_HDLL)/gds/sky130_fd_sc_hdll.gds \
+	    --lef $(KIT_HDLL)/lef/sky130_fd_sc_hdll_merged.lef \
+	    --report build/aplint/kit_hdll.json > build/aplint/kit_list_hdll_full.txt
+	{ echo "# kit_list_hdll.txt: written by make kit-list-hdll, which runs aplint check"; \
+	  echo "# --list --spec spec/arith.toml over the GDS and merged LEF of"; \
+	  echo "# sky130_fd_sc_hdll in \$$PDK_ROOT, with the hd technology LEF"; \
+	  sed -n '/^[0-9]* cells, /,$$p' build/aplint/kit_list_hdll_full.txt; } > build/aplint/kit_list_hdll.txt
+	cat build/aplint/kit_list_hdll.txt
 
 # ------------------------------------------------------------
 # Design studies
@@ -123,7 +137,7 @@ test: $(APLINT) cells extract benches
 signoff: all
 	signoff run $(CONFIG)
 
-check: all models test kit-list
+check: all models test kit-list kit-list-hdll
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG)"

@@ -38,14 +38,19 @@ class Markers(unittest.TestCase):
         self.assertEqual(database.num_items(), len(findings))
         self.assertEqual(sorted(c.name() for c in database.each_category()), ["grid", "lef"])
 
-        # the first finding's box sits where the report puts it
-        first = findings[0]
-        item = next(database.each_item())
-        box = next(v for v in item.each_value() if v.is_box()).box()
-        self.assertAlmostEqual(box.center().x, first["x_um"], places=3)
-        self.assertAlmostEqual(box.center().y, first["y_um"], places=3)
-        self.assertEqual(database.cell_by_id(item.cell_id()).name(), first["cell"])
-
+        # every item sits where the report puts its finding and keeps every
+        # character of the cause, apostrophes included
+        items = list(database.each_item())
+        self.assertEqual(len(items), len(findings))
+        self.assertTrue(any("'" in f["cause"] for f in findings))
+        for finding, item in zip(findings, items):
+            values = list(item.each_value())
+            box = next(v for v in values if v.is_box()).box()
+            text = next(v for v in values if v.is_string()).string()
+            self.assertAlmostEqual(box.center().x, finding["x_um"], places=3)
+            self.assertAlmostEqual(box.center().y, finding["y_um"], places=3)
+            self.assertEqual(database.cell_by_id(item.cell_id()).name(), finding["cell"])
+            self.assertEqual(text, f"{finding['kind']}: {finding['cause']}")
 
 if __name__ == "__main__":
     unittest.main()

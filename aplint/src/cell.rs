@@ -4,12 +4,13 @@
 use crate::error::{Input, InputError};
 use crate::gds::GdsCell;
 use crate::geom::{to_um, Rect};
-use crate::layermap::LayerMap;
+use crate::layermap::{GdsLayer, LayerMap};
 use crate::lef::Macro;
 use crate::spec::Spec;
 use crate::techlef::{Direction, Tech};
 use serde::Serialize;
 use std::collections::BTreeMap;
+use std::path::Path;
 
 pub struct Context {
     pub spec: Spec,
@@ -18,8 +19,31 @@ pub struct Context {
 }
 
 impl Context {
-    // the specification, the technology and the map must agree before any cell is judged
-    pub fn new(spec: Spec, tech: Tech, map: LayerMap) -> Input<Context> {
+    // the specification, the technology, the map and the layer properties
+    // must agree before any cell is judged
+    pub fn new(spec: Spec, tech: Tech, map: LayerMap, names: &BTreeMap<GdsLayer, String>, names_path: &Path) -> Input<Context> {
+        for (key, layer) in &spec.gds_keys {
+            if !names.contains_key(layer) {
+                return Err(InputError::new(
+                    &spec.path,
+                    format!("{}: {}/{} is not a layer of the kit's layer properties {}", key, layer.0, layer.1, names_path.display()),
+                ));
+            }
+        }
+        let local = &spec.nets.local;
+        if !tech.is_routing(local) || !map.knows(local) {
+            return Err(InputError::new(&spec.path, format!("nets.local: {} is not a routing layer of {} and its map", local, tech.path.display())));
+        }
+        for (key, table) in [("wells.drawing", &spec.well_drawing), ("wells.labels", &spec.well_labels)] {
+            if let Some(name) = table.keys().find(|n| tech.layer(n).is_none()) {
+                return Err(InputError::new(&spec.path, format!("{}.{}: {} is not a layer of {}", key, name, name, tech.path.display())));
+            }
+        }
+        for layer in spec.lattice.pin_vias.keys() {
+            if !tech.is_routing(layer) {
+                return Err(InputError::new(&spec.path, format!("lattice.pin_vias.{}: {} is not a routing layer of {}", layer, layer, tech.path.display())));
+            }
+        }
         let site = tech.sites.get(&spec.site).ok_or_else(|| {
             InputError::new(&spec.path, format!("site {} is not in {}", spec.site, tech.path.display()))
         })?;
@@ -29,15 +53,15 @@ impl Context {
                 format!("row height {} um differs from site {} of {} um", to_um(spec.height), spec.site, to_um(site.height)),
             ));
         }
-        for (role, name, direction) in [
-            ("columns", &spec.lattice.columns, Direction::Vertical),
-            ("rows", &spec.lattice.rows, Direction::Horizontal),
+        for (role, name, direction, way) in [
+            ("columns", &spec.lattice.columns, Direction::Vertical, "vertical"),
+            ("rows", &spec.lattice.rows, Direction::Horizontal, "horizontal"),
         ] {
             let layer = tech.layer(name).ok_or_else(|| {
-                InputError::new(&spec.path, format!("lattice {} layer {} is not in {}", role, name, tech.path.display()))
+                InputError::new(&spec.path, format!("lattice.{}: {} is not a layer of {}", role, name, tech.path.display()))
             })?;
             if layer.direction != Some(direction) {
-                return Err(InputError::new(&spec.path, format!("lattice {} layer {} does not run that way", role, name)));
+                return Err(InputError::new(&spec.path, format!("lattice.{}: {} is not a {} layer", role, name, way)));
             }
             tech.tracks(name)?;
         }
@@ -48,7 +72,7 @@ impl Context {
             }
         }
         if tech.layer(&spec.substrate).is_none() {
-            return Err(InputError::new(&spec.path, format!("substrate layer {} is not in {}", spec.substrate, tech.path.display())));
+            return Err(InputError::new(&spec.path, format!("wells.substrate: {} is not a layer of {}", spec.substrate, tech.path.display())));
         }
         Ok(Context { spec, tech, map })
     }

@@ -18,11 +18,20 @@ impl InputError {
     pub fn at_line(file: impl AsRef<Path>, line: usize, message: impl Into<String>) -> InputError {
         InputError::new(file, format!("line {}: {}", line, message.into()))
     }
+
+    // a fault of the command line, which names no file
+    pub fn usage(message: impl Into<String>) -> InputError {
+        InputError { file: String::new(), message: message.into() }
+    }
 }
 
 impl fmt::Display for InputError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "{}: {}", self.file, self.message)
+        if self.file.is_empty() {
+            write!(f, "{}", self.message)
+        } else {
+            write!(f, "{}: {}", self.file, self.message)
+        }
     }
 }
 

@@ -4,7 +4,7 @@
 use crate::error::{guarded, Input, InputError};
 use crate::geom::{path_rects, polygon_rects, Rect, UNITS_PER_UM};
 use crate::layermap::GdsLayer;
-use gds21::{GdsElement, GdsLibrary, GdsStrans, GdsStruct};
+use gds21::{GdsElement, GdsError, GdsLibrary, GdsStrans, GdsStruct};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -85,7 +85,7 @@ pub fn read(path: &Path) -> Input<Layout> {
         if bytes.is_empty() {
             return Err("the file is empty".to_string());
         }
-        GdsLibrary::from_bytes(bytes).map_err(|e| format!("not a readable GDS stream: {}", short(&format!("{:?}", e))))
+        GdsLibrary::from_bytes(bytes).map_err(|e| format!("not a readable GDS stream: {}", describe(&e)))
     })?;
 
     // the units record holds the database unit in metres; gds21's
@@ -103,8 +103,31 @@ pub fn read(path: &Path) -> Input<Layout> {
     Ok(Layout { path: path.to_path_buf(), scale: scaled.round() as i64, structs })
 }
 
-fn short(text: &str) -> String {
-    text.chars().take(160).collect()
+// the reader's error in a sentence
+fn describe(e: &GdsError) -> String {
+    match e {
+        GdsError::RecordDecode(record, _, length) => {
+            format!("a {} record of {} bytes cannot be decoded", record_name(record), length)
+        }
+        GdsError::RecordLen(length) => format!("a record gives a length of {} bytes, which no GDS record has", length),
+        GdsError::InvalidDataType(code) => format!("data type {} is not a GDS data type", code),
+        GdsError::InvalidRecordType(code) => format!("record type {} is not a GDS record type", code),
+        GdsError::Unsupported(_, _) => "it holds a record that the reader does not support".to_string(),
+        GdsError::Parse { msg, recordnum, bytepos, .. } => {
+            format!("record {} at byte {} is out of place ({})", recordnum, bytepos, msg.trim_end_matches('.'))
+        }
+        GdsError::Boxed(inner) => match inner.downcast_ref::<std::io::Error>() {
+            Some(io) if io.kind() == std::io::ErrorKind::UnexpectedEof => "the stream ends inside a record".to_string(),
+            _ if inner.downcast_ref::<std::str::Utf8Error>().is_some() => "a string record is not ASCII text".to_string(),
+            _ => inner.to_string(),
+        },
+        GdsError::Str(text) => text.clone(),
+    }
+}
+
+// a record type's name in upper case, as the GDS format spells it
+fn record_name(record: &gds21::GdsRecordType) -> String {
+    format!("{:?}", record).to_uppercase()
 }
 
 impl Layout {
@@ -116,14 +139,31 @@ impl Layout {
         self.structs.contains_key(name)
     }
 
-    // a structure with every reference below it flattened into it
-    pub fn flat(&self, name: &str) -> Input<Option<GdsCell>> {
+    // structures that no other structure places
+    pub fn tops(&self) -> Vec<String> {
+        let mut placed = std::collections::BTreeSet::new();
+        for s in self.structs.values() {
+            for element in &s.elems {
+                match element {
+                    GdsElement::GdsStructRef(r) => placed.insert(r.name.clone()),
+                    GdsElement::GdsArrayRef(a) => placed.insert(a.name.clone()),
+                    _ => false,
+                };
+            }
+        }
+        self.structs.keys().filter(|n| !placed.contains(*n)).cloned().collect()
+    }
+
+    // a structure with every reference below it flattened into it, moved
+    // by the LEF FOREIGN offset into the macro's coordinates
+    pub fn flat(&self, name: &str, offset: (i64, i64)) -> Input<Option<GdsCell>> {
         if !self.structs.contains_key(name) {
             return Ok(None);
         }
         let mut cell = GdsCell { name: name.to_string(), ..Default::default() };
         let mut stack = Vec::new();
-        self.place(name, Place::IDENTITY, &mut cell, &mut stack)?;
+        let at = Place { dx: offset.0, dy: offset.1, ..Place::IDENTITY };
+        self.place(name, at, &mut cell, &mut stack)?;
         Ok(Some(cell))
     }
 
@@ -220,7 +260,25 @@ impl Layout {
                         }
                     }
                 }
-                GdsElement::GdsNode(_) | GdsElement::GdsBox(_) => {}
+                // KLayout and Magic read a BOX as a rectangle on its layer and box type
+                GdsElement::GdsBox(b) => {
+                    let mut pts: Vec<(i64, i64)> = b.xy.iter().map(|p| self.point(p, &at)).collect();
+                    if pts.first() == pts.last() {
+                        pts.pop();
+                    }
+                    let layer = (b.layer, b.boxtype);
+                    match polygon_rects(&pts) {
+                        Ok(rects) => cell.shapes.push(Shape { layer, vertices: pts, rects }),
+                        Err(e) => {
+                            cell.problems.push((format!("a BOX on {}/{} is not a rectangle", layer.0, layer.1), e.x, e.y));
+                            cell.shapes.push(Shape { layer, vertices: pts, rects: Vec::new() });
+                        }
+                    }
+                }
+                GdsElement::GdsNode(n) => {
+                    let (x, y) = n.xy.first().map(|p| self.point(p, &at)).unwrap_or((at.dx, at.dy));
+                    cell.problems.push((format!("a NODE on {}/{} is not read", n.layer, n.nodetype), x, y));
+                }
             }
         }
         stack.pop();

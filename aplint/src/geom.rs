@@ -161,6 +161,27 @@ pub fn area(rects: &[Rect]) -> i128 {
     rects.iter().map(|r| r.area()).sum()
 }
 
+// the first square of the given side that lies wholly inside the union of
+// the rectangles; a square that fits can slide left and down until its
+// sides meet a left and a bottom edge, so those corners are enough
+pub fn square_inside(rects: &[Rect], side: i64) -> Option<Rect> {
+    let mut xs: Vec<i64> = rects.iter().map(|r| r.x1).collect();
+    let mut ys: Vec<i64> = rects.iter().map(|r| r.y1).collect();
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    for &y in &ys {
+        for &x in &xs {
+            let square = Rect::new(x, y, x + side, y + side);
+            if uncovered(&square, rects).is_empty() {
+                return Some(square);
+            }
+        }
+    }
+    None
+}
+
 #[derive(Debug, PartialEq)]
 pub struct NotManhattan {
     pub x: i64,
@@ -285,6 +306,20 @@ mod tests {
 
     fn r(x1: i64, y1: i64, x2: i64, y2: i64) -> Rect {
         Rect::new(x1, y1, x2, y2)
+    }
+
+    #[test]
+    fn a_square_fits_across_pieces_in_either_order() {
+        let halves = [r(0, 0, 50, 100), r(50, 0, 100, 100)];
+        for pieces in [halves, [halves[1], halves[0]]] {
+            assert_eq!(square_inside(&pieces, 100), Some(r(0, 0, 100, 100)));
+            assert_eq!(square_inside(&pieces, 101), None);
+        }
+        // an L of two 100-wide arms holds a 100 square, not a 101 one
+        let l = [r(0, 0, 100, 400), r(100, 0, 400, 100)];
+        assert!(square_inside(&l, 100).is_some());
+        assert_eq!(square_inside(&l, 101), None);
+        assert_eq!(square_inside(&[], 1), None);
     }
 
     #[test]

@@ -8,6 +8,7 @@ pub mod gds;
 pub mod geom;
 pub mod layermap;
 pub mod lef;
+pub mod lyp;
 pub mod nets;
 pub mod report;
 pub mod spec;
@@ -28,6 +29,7 @@ pub struct Options {
     pub spec: Option<PathBuf>,
     pub techlef: Option<PathBuf>,
     pub layer_map: Option<PathBuf>,
+    pub layer_properties: Option<PathBuf>,
     pub only: Vec<String>,
 }
 
@@ -42,20 +44,26 @@ fn kit_file(given: &Option<PathBuf>, spec: &spec::Spec, relative: &str) -> Input
     }
 }
 
+fn file_name(path: &std::path::Path) -> String {
+    path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_else(|| path.display().to_string())
+}
+
 pub fn run(options: &Options) -> Input<Report> {
-    let spec_path = options.spec.clone().ok_or_else(|| InputError::new("aplint", "no --spec file is given"))?;
+    let spec_path = options.spec.clone().ok_or_else(|| InputError::usage("no --spec file is given"))?;
     if options.gds.is_empty() {
-        return Err(InputError::new("aplint", "no --gds file is given"));
+        return Err(InputError::usage("no --gds file is given"));
     }
     if options.lef.is_empty() {
-        return Err(InputError::new("aplint", "no --lef file is given"));
+        return Err(InputError::usage("no --lef file is given"));
     }
     let spec = spec::read(&spec_path)?;
     let tech_path = kit_file(&options.techlef, &spec, &spec.kit.techlef)?;
     let map_path = kit_file(&options.layer_map, &spec, &spec.kit.layer_map)?;
+    let names_path = kit_file(&options.layer_properties, &spec, &spec.kit.layer_properties)?;
     let tech = techlef::read(&tech_path)?;
     let map = layermap::read(&map_path)?;
-    let ctx = Context::new(spec, tech, map)?;
+    let names = lyp::read(&names_path)?;
+    let ctx = Context::new(spec, tech, map, &names, &names_path)?;
 
     let checks: Vec<Box<dyn cell::Check>> = check::all()
         .into_iter()
@@ -63,14 +71,17 @@ pub fn run(options: &Options) -> Input<Report> {
         .collect();
     for o in &options.only {
         if !check::all().iter().any(|c| c.name() == o) {
-            return Err(InputError::new("aplint", format!("--only {}: no such check", o)));
+            return Err(InputError::usage(format!("--only {}: no such check", o)));
         }
     }
 
     let mut macros = Vec::new();
     let mut seen = BTreeSet::new();
+    let mut properties_set_aside = 0;
     for path in &options.lef {
-        for m in lef::read(path)? {
+        let file = lef::read(path)?;
+        properties_set_aside += file.properties_set_aside;
+        for m in file.macros {
             if !seen.insert(m.name.clone()) {
                 return Err(InputError::new(path, format!("macro {} is defined twice", m.name)));
             }
@@ -81,15 +92,24 @@ pub fn run(options: &Options) -> Input<Report> {
 
     let mut cells = Vec::new();
     for m in macros {
-        let holders: Vec<&gds::Layout> = layouts.iter().filter(|l| l.has(&m.name)).collect();
+        let holders: Vec<&gds::Layout> = layouts.iter().filter(|l| l.has(&m.foreign)).collect();
         if holders.len() > 1 {
-            return Err(InputError::new(&holders[1].path, format!("cell {} is also in {}", m.name, holders[0].path.display())));
+            return Err(InputError::new(&holders[1].path, format!("cell {} is also in {}", m.foreign, holders[0].path.display())));
         }
         let gds = match holders.first() {
-            Some(l) => l.flat(&m.name)?,
+            Some(l) => l.flat(&m.foreign, m.foreign_offset)?,
             None => None,
         };
         cells.push(Cell { name: m.name.clone(), lef: m, gds });
+    }
+
+    // top structures that no macro names are cells without a LEF view
+    let named: BTreeSet<&str> = cells.iter().map(|c| c.lef.foreign.as_str()).collect();
+    let mut unnamed = Vec::new();
+    for layout in &layouts {
+        for top in layout.tops().into_iter().filter(|t| !named.contains(t.as_str())) {
+            unnamed.push((top, layout.path.clone()));
+        }
     }
 
     let mut verdicts = Vec::new();
@@ -116,6 +136,28 @@ pub fn run(options: &Options) -> Input<Report> {
             checks: results,
         });
     }
+    for (name, path) in &unnamed {
+        let mut results = Vec::new();
+        for check in &checks {
+            let finding = cell::Finding {
+                cell: name.clone(),
+                check: check.name().to_string(),
+                kind: "no_macro".to_string(),
+                cause: format!("top structure {} of {} has no LEF macro, so it is not judged", name, file_name(path)),
+                x_um: 0.0,
+                y_um: 0.0,
+                area_um: None,
+            };
+            *by_kind.entry(format!("{}:no_macro", check.name())).or_insert(0) += 1;
+            results.push(CheckVerdict {
+                check: check.name().to_string(),
+                verdict: "fail".to_string(),
+                findings: vec![finding],
+                figures: BTreeMap::new(),
+            });
+        }
+        verdicts.push(CellVerdict { cell: name.clone(), verdict: "fail".to_string(), checks: results });
+    }
     let passed = verdicts.iter().filter(|v| v.verdict == "pass").count();
     Ok(Report {
         tool: "aplint".to_string(),
@@ -125,11 +167,13 @@ pub fn run(options: &Options) -> Input<Report> {
             spec: spec_path.display().to_string(),
             techlef: tech_path.display().to_string(),
             layer_map: map_path.display().to_string(),
+            layer_properties: names_path.display().to_string(),
         },
         checks: checks.iter().map(|c| c.name().to_string()).collect(),
         failed: verdicts.len() - passed,
         passed,
         cells: verdicts,
         findings_by_kind: by_kind,
+        properties_set_aside,
     })
 }

@@ -12,6 +12,8 @@ const USAGE: &str = "usage: aplint check --spec FILE --gds FILE... --lef FILE...
   --lef FILE       a cell LEF file of the library; may be given more than once
   --techlef FILE   the kit's technology LEF (default from the specification, under $PDK_ROOT)
   --layer-map FILE the kit's LEF/DEF layer map (default from the specification, under $PDK_ROOT)
+  --layer-properties FILE
+                   the kit's KLayout layer properties (default from the specification, under $PDK_ROOT)
   --only CHECK     run one check (grid or lef); may be given more than once
   --list           print every finding and exit 0 whatever the verdicts
   --report FILE    write the JSON report here
@@ -44,6 +46,7 @@ fn parse(args: &[String]) -> Result<Command, String> {
             "--lef" => c.options.lef.push(PathBuf::from(value()?)),
             "--techlef" => c.options.techlef = Some(PathBuf::from(value()?)),
             "--layer-map" => c.options.layer_map = Some(PathBuf::from(value()?)),
+            "--layer-properties" => c.options.layer_properties = Some(PathBuf::from(value()?)),
             "--only" => c.options.only.push(value()?),
             "--report" => c.report = Some(PathBuf::from(value()?)),
             "--lyrdb" => c.lyrdb = Some(PathBuf::from(value()?)),
@@ -64,7 +67,8 @@ fn write(path: &PathBuf, text: &str) -> Result<(), String> {
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
-    if args.is_empty() || args[0] == "help" || args[0] == "--help" {
+    let help = args.iter().any(|a| a == "--help" || a == "-h") || args.first().map(|a| a == "help").unwrap_or(false);
+    if args.is_empty() || help {
         println!("{}", USAGE);
         return ExitCode::from(if args.is_empty() { 2 } else { 0 });
     }

@@ -100,7 +100,10 @@ pub fn build(cell: &GdsCell, ctx: &Context) -> Nets {
     for name in &names {
         add(name, cell.rects_on(&gds_layers(ctx, name)), &mut all);
     }
-    add(POLY, cell.rects_on(&local.poly), &mut all);
+    // poly under the resistor marker is a resistor body and joins nothing
+    let markers = cell.rects_on(&local.poly_resistor);
+    let poly: Vec<Rect> = cell.rects_on(&local.poly).iter().flat_map(|r| crate::geom::uncovered(r, &markers)).collect();
+    add(POLY, poly, &mut all);
     add(TAP, cell.rects_on(&local.tap), &mut all);
 
     // the substrate is one node, after every shape

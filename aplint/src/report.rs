@@ -30,6 +30,7 @@ pub struct Inputs {
     pub spec: String,
     pub techlef: String,
     pub layer_map: String,
+    pub layer_properties: String,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -41,6 +42,8 @@ pub struct Report {
     pub passed: usize,
     pub failed: usize,
     pub findings_by_kind: BTreeMap<String, usize>,
+    // LEF PROPERTYDEFINITIONS entries and PROPERTY statements, which are not read
+    pub properties_set_aside: usize,
 }
 
 impl Report {
@@ -78,6 +81,9 @@ impl Report {
     pub fn summary(&self) -> String {
         let mut s = String::new();
         let _ = writeln!(s, "{} cells, {} pass, {} fail", self.cells.len(), self.passed, self.failed);
+        if self.properties_set_aside > 0 {
+            let _ = writeln!(s, "{:>6}  LEF PROPERTY statements set aside, not read", self.properties_set_aside);
+        }
         for (kind, n) in &self.findings_by_kind {
             let _ = writeln!(s, "{:>6}  {}", n, kind);
             if *n <= FEW {
@@ -116,13 +122,18 @@ impl Report {
             let _ = writeln!(
                 s,
                 "  <item><category>{}</category><cell>{}</cell><visited>false</visited><multiplicity>1</multiplicity><values><value>box: ({},{};{},{})</value><value>text: '{}: {}'</value></values></item>",
-                xml(&f.check), xml(&f.cell), x1, y1, x2, y2, xml(&f.kind), xml(&f.cause.replace('\'', ""))
+                xml(&f.check), xml(&f.cell), x1, y1, x2, y2, xml(&quoted(&f.kind)), xml(&quoted(&f.cause))
             );
         }
         let _ = writeln!(s, " </items>");
         let _ = writeln!(s, "</report-database>");
         s
     }
+}
+
+// KLayout reads a quoted value with backslash escapes
+fn quoted(text: &str) -> String {
+    text.replace('\\', "\\\\").replace('\'', "\\'")
 }
 
 fn xml(text: &str) -> String {

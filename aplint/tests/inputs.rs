@@ -163,11 +163,28 @@ impl Inputs {
     }
 }
 
+// the message names the file once and reads as a sentence, without the
+// reader's debug text
 fn refused(output: &Output, file: &Path) {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(2), "stdout:\n{}stderr:\n{}", String::from_utf8_lossy(&output.stdout), stderr);
     let named = format!("aplint: error: {}: ", file.display());
     assert!(stderr.contains(&named), "stderr does not name {}:\n{}", file.display(), stderr);
+    plain(&stderr);
+}
+
+fn plain(stderr: &str) {
+    let debug = ["Boxed(", "Error {", "kind:", "Some(", "None", "Parse {", "Lex {", "Record", "Type(", "Eof", "aplint: error: aplint"];
+    for word in debug {
+        assert!(!stderr.contains(word), "stderr holds {:?}:\n{}", word, stderr);
+    }
+}
+
+// the arith specification with one line replaced
+fn spec_with(scratch: &Scratch, old: &str, new: &str) -> PathBuf {
+    let original = text(&arith_spec());
+    assert!(original.contains(old), "spec/arith.toml has no line {:?}", old);
+    scratch.file("spec.toml", original.replace(old, new))
 }
 
 // ------------------------------------------------------------
@@ -294,6 +311,47 @@ fn a_lef_coordinate_finer_than_the_unit_is_refused() {
     let mut inputs = Inputs::new(&scratch);
     let fine = text(&case("lef_inputs.lef")).replace("RECT 0.145 ", "RECT 0.14505 ");
     inputs.lef = scratch.file("fine.lef", fine);
+    refused(&inputs.run(), &inputs.lef);
+}
+
+#[test]
+fn a_technology_lef_given_as_lef_says_so() {
+    let scratch = Scratch::new();
+    let mut inputs = Inputs::new(&scratch);
+    inputs.lef = kit_techlef();
+    let output = inputs.run();
+    refused(&output, &inputs.lef);
+    assert!(String::from_utf8_lossy(&output.stderr).contains("this is a technology LEF"), "{}", String::from_utf8_lossy(&output.stderr));
+}
+
+// design review R11's sibling: the hdll LEF carries PROPERTY statements
+#[test]
+fn property_statements_are_set_aside_and_counted() {
+    let scratch = Scratch::new();
+    let mut inputs = Inputs::new(&scratch);
+    inputs.lef = case("lef_properties.lef");
+    let output = inputs.command(&["--list"]).output().unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert_eq!(output.status.code(), Some(0), "{}{}", stdout, String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("1 cells, 1 pass, 0 fail"), "{}", stdout);
+    assert!(stdout.contains("     6  LEF PROPERTY statements set aside, not read"), "{}", stdout);
+}
+
+#[test]
+fn a_property_block_without_its_end_is_refused() {
+    let scratch = Scratch::new();
+    let mut inputs = Inputs::new(&scratch);
+    let open = text(&case("lef_properties.lef")).replace("END PROPERTYDEFINITIONS", "");
+    inputs.lef = scratch.file("open.lef", open);
+    refused(&inputs.run(), &inputs.lef);
+}
+
+#[test]
+fn a_property_without_its_semicolon_is_refused() {
+    let scratch = Scratch::new();
+    let mut inputs = Inputs::new(&scratch);
+    let open = text(&case("lef_properties.lef")).replace("\"standard\" ;", "\"standard\"");
+    inputs.lef = scratch.file("open.lef", open);
     refused(&inputs.run(), &inputs.lef);
 }
 
@@ -454,6 +512,30 @@ fn a_specification_of_binary_bytes_is_refused() {
     refused(&inputs.run(), &inputs.spec);
 }
 
+// every layer that the specification names is checked at start
+#[test]
+fn an_unknown_or_missing_specification_layer_names_its_key() {
+    let cases = [
+        ("local         = \"li1\"", "local         = \"lii1\"", "nets.local: lii1"),
+        ("poly          = [\"66/20\"]", "poly          = [\"66/2\"]", "nets.poly: 66/2 is not a layer"),
+        ("licon         = [\"66/44\"]", "licon         = []", "nets.licon: the list is empty"),
+        ("poly_resistor = [\"66/15\"]", "poly_resistor = [\"66/1500\"]", "nets.poly_resistor: 66/1500 is not a layer"),
+        ("outline   = \"81/4\"", "outline   = \"81/40\"", "row.outline: 81/40 is not a layer"),
+        ("drawing   = { nwell = [\"64/20\"] }", "drawing   = { nwel = [\"64/20\"] }", "wells.drawing.nwel"),
+        ("labels    = { pwell = [\"64/59\"] }", "labels    = { pwell = [] }", "wells.labels.pwell: the list is empty"),
+        ("pin_vias   = { li1 = \"L1M1_PR\", met1 = \"M1M2_PR\" }", "pin_vias   = {}", "lattice.pin_vias: the table is empty"),
+    ];
+    for (old, new, says) in cases {
+        let scratch = Scratch::new();
+        let mut inputs = Inputs::new(&scratch);
+        inputs.spec = spec_with(&scratch, old, new);
+        let output = inputs.run();
+        refused(&output, &inputs.spec);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stderr.contains(says), "{} gives:\n{}", new, stderr);
+    }
+}
+
 // ------------------------------------------------------------
 // Kit and options
 // ------------------------------------------------------------
@@ -481,4 +563,21 @@ fn no_pdk_root_and_no_techlef_is_refused() {
     let output = inputs.command(&[]).env_remove("PDK_ROOT").output().unwrap();
     refused(&output, &inputs.spec);
     assert!(String::from_utf8_lossy(&output.stderr).contains("PDK_ROOT"));
+}
+
+#[test]
+fn a_missing_option_is_named_once() {
+    let output = Command::new(env!("CARGO_BIN_EXE_aplint")).args(["check", "--gds", "a.gds", "--lef", "a.lef"]).output().unwrap();
+    assert_eq!(output.status.code(), Some(2));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(stderr.trim(), "aplint: error: no --spec file is given");
+}
+
+#[test]
+fn check_help_prints_the_usage() {
+    for args in [vec!["check", "--help"], vec!["--help"], vec!["help"]] {
+        let output = Command::new(env!("CARGO_BIN_EXE_aplint")).args(&args).output().unwrap();
+        assert_eq!(output.status.code(), Some(0), "{:?}", args);
+        assert!(String::from_utf8_lossy(&output.stdout).starts_with("usage: aplint check"), "{:?}", args);
+    }
 }

@@ -117,15 +117,135 @@ fn body_pins_give_no_finding() {
     }
 }
 
+fn no_macro(json: &Value) -> Vec<String> {
+    json["cells"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .filter(|c| c["checks"][0]["findings"].as_array().unwrap().iter().any(|f| f["kind"] == "no_macro"))
+        .map(|c| c["cell"].as_str().unwrap().to_string())
+        .collect()
+}
+
+// design review R11: the hd GDS holds 446 structures, 437 of them in the
+// fd LEF and eight more in the ef LEF; fill_2 of ef is in neither
 #[test]
 fn the_kit_list_reads_every_cell() {
     let k = kit();
+    let gds = k.join("gds/sky130_fd_sc_hd.gds");
+    let (code, json) = report("kit", &gds, &k.join("lef/sky130_fd_sc_hd.lef"), &["--list"]);
+    assert_eq!(code, 0);
+    assert_eq!(json["cells"].as_array().unwrap().len(), 446);
+    let unnamed = no_macro(&json);
+    assert_eq!(unnamed.len(), 9, "{:?}", unnamed);
+    assert!(unnamed.iter().all(|n| n.starts_with("sky130_ef_sc_hd__")), "{:?}", unnamed);
+
+    let out = std::env::temp_dir().join(format!("aplint-library-both-{}.json", std::process::id()));
+    let status = Command::new(env!("CARGO_BIN_EXE_aplint"))
+        .current_dir(root())
+        .args(["check", "--list", "--spec", "spec/arith.toml", "--gds"])
+        .arg(&gds)
+        .arg("--lef")
+        .arg(k.join("lef/sky130_fd_sc_hd.lef"))
+        .arg("--lef")
+        .arg(k.join("lef/sky130_ef_sc_hd.lef"))
+        .arg("--report")
+        .arg(&out)
+        .status()
+        .unwrap();
+    assert!(status.success());
+    let json: Value = serde_json::from_str(&std::fs::read_to_string(&out).unwrap()).unwrap();
+    let _ = std::fs::remove_file(&out);
+    assert_eq!(json["cells"].as_array().unwrap().len(), 446);
+    assert_eq!(no_macro(&json), vec!["sky130_ef_sc_hd__fill_2".to_string()]);
+}
+
+// conb_1 ties LO to VGND and HI to VPWR through res_generic_po, which the
+// kit draws as poly under poly.short
+#[test]
+fn a_poly_resistor_joins_no_nets() {
+    let k = kit();
+    let (_, json) = report("conb", &k.join("gds/sky130_fd_sc_hd.gds"), &k.join("lef/sky130_fd_sc_hd.lef"), &["--only", "lef", "--list"]);
+    for cell in ["sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__macro_sparecell"] {
+        let findings = check(&json, cell, "lef")["findings"].as_array().unwrap().clone();
+        assert!(findings.iter().all(|f| f["kind"] != "joined_nets"), "{}: {:?}", cell, findings);
+    }
+}
+
+// ------------------------------------------------------------
+// FA_X1 with repaired faults
+// ------------------------------------------------------------
+fn scratch_file(tag: &str, text: &str) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("aplint-library-{}-{}", tag, std::process::id()));
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+fn fa_x1_lef_with(tag: &str, old: &str, new: &str) -> PathBuf {
+    let (_, lef) = fa_x1();
+    let text = std::fs::read_to_string(lef).unwrap();
+    assert!(text.contains(old), "lef/FA_X1.lef has no {:?}", old);
+    scratch_file(tag, &text.replacen(old, new, 1))
+}
+
+fn findings(json: &Value, cell: &str, name: &str) -> Vec<String> {
+    check(json, cell, name)["findings"].as_array().unwrap().iter().map(|f| format!("{}: {}", f["kind"], f["cause"])).collect()
+}
+
+// SUM's LEF pin cut to its lower rectangle leaves its 1.8 um column bare
+#[test]
+fn fa_x1_with_sum_cut_to_one_rectangle_fails() {
+    let (gds, _) = fa_x1();
+    let lef = fa_x1_lef_with("sum-cut", "        RECT 11.345 0.620 11.515 2.415 ;\n", "");
+    let (code, json) = report("sum-cut", &gds, &lef, &["--only", "lef"]);
+    let _ = std::fs::remove_file(&lef);
+    assert_eq!(code, 1, "{}", json);
+    let found = findings(&json, "FA_X1", "lef");
+    assert!(found.iter().any(|f| f.contains("pin_metal_bare") && f.contains("pin SUM's li1 metal")), "{:?}", found);
+}
+
+#[test]
+fn fa_x1_with_a_foreign_offset_fails() {
+    let (gds, _) = fa_x1();
+    let lef = fa_x1_lef_with("foreign", "FOREIGN FA_X1 ;", "FOREIGN FA_X1 0.460 0.000 ;");
+    let (code, json) = report("foreign", &gds, &lef, &[]);
+    let _ = std::fs::remove_file(&lef);
+    assert_eq!(code, 1, "{}", json);
+    let found = findings(&json, "FA_X1", "lef");
+    assert!(found.iter().any(|f| f.contains("outline") && f.contains("(0.4600, 0.0000) to (12.8800, 2.7200)")), "{:?}", found);
+}
+
+// FA_X1 and CMP42_X1 in one GDS, with FA_X1's LEF only
+#[test]
+fn a_cell_without_a_macro_is_named() {
+    let (fa, lef) = fa_x1();
+    let cmp = root().join("build/gds/CMP42_X1.gds");
+    let mut both = gds21::GdsLibrary::load(&fa).unwrap();
+    for s in gds21::GdsLibrary::load(&cmp).unwrap().structs {
+        if !both.structs.iter().any(|t| t.name == s.name) {
+            both.structs.push(s);
+        }
+    }
+    let path = std::env::temp_dir().join(format!("aplint-library-both-{}.gds", std::process::id()));
+    both.save(&path).unwrap();
+    let (code, json) = report("no-macro", &path, &lef, &[]);
+    let _ = std::fs::remove_file(&path);
+    assert_eq!(code, 1, "{}", json);
+    assert_eq!(no_macro(&json), vec!["CMP42_X1".to_string()]);
+    assert_eq!(json["cells"][0]["verdict"], "pass");
+}
+
+// sky130_fd_sc_hdll as shipped: PROPERTY statements and the hd technology LEF
+#[test]
+fn the_hdll_library_is_read_as_shipped() {
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("sky130_fd_sc_hdll");
     let (code, json) = report(
-        "kit",
-        &k.join("gds/sky130_fd_sc_hd.gds"),
-        &k.join("lef/sky130_fd_sc_hd.lef"),
+        "hdll",
+        &pdk.join("gds/sky130_fd_sc_hdll.gds"),
+        &pdk.join("lef/sky130_fd_sc_hdll_merged.lef"),
         &["--list"],
     );
-    assert_eq!(code, 0);
-    assert_eq!(json["cells"].as_array().unwrap().len(), 437);
+    assert_eq!(code, 0, "{}", json);
+    assert!(json["properties_set_aside"].as_u64().unwrap() > 0);
+    assert!(json["cells"].as_array().unwrap().len() > 300);
 }

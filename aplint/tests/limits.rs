@@ -1,7 +1,7 @@
 // ------------------------------------------------------------
 // limits.rs: each check's limit, just past and just inside
 // ------------------------------------------------------------
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsBox, GdsElement, GdsLibrary, GdsNode, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -23,6 +23,8 @@ const LICON:           Layer = (66, 44);
 const LI1:             Layer = (67, 20);
 const LI1_LABEL:       Layer = (67, 5);
 const MCON:            Layer = (67, 44);
+const POLY:            Layer = (66, 20);
+const POLY_RESISTOR:   Layer = (66, 15);
 const MET1:            Layer = (68, 20);
 const MET1_LABEL:      Layer = (68, 5);
 
@@ -54,10 +56,17 @@ struct Pin {
 struct Sample {
     size: (i64, i64),
     site: Option<&'static str>,
+    foreign: Option<(i64, i64)>,
     pins: Vec<Pin>,
     obs: Vec<(&'static str, Rect)>,
     shapes: Vec<(Layer, Rect)>,
+    boxes: Vec<(Layer, Rect)>,
+    nodes: Vec<(Layer, (i64, i64))>,
     labels: Vec<(Layer, &'static str, (i64, i64))>,
+    // a structure placed in the cell: its turn in degrees, origin and shapes
+    child: Option<(f64, (i64, i64), Vec<(Layer, Rect)>)>,
+    // a second top structure with no macro
+    stranger: Option<&'static str>,
 }
 
 fn sample() -> Sample {
@@ -65,6 +74,7 @@ fn sample() -> Sample {
     Sample {
         size: (18_400, 27_200),
         site: Some("unithd"),
+        foreign: None,
         pins: vec![
             pin("A", "SIGNAL", "li1", PIN_A),
             pin("Y", "SIGNAL", "met1", PIN_Y),
@@ -73,6 +83,10 @@ fn sample() -> Sample {
         ],
         obs: vec![("li1", SPARE)],
         shapes: vec![(OUTLINE, FRAME), (NWELL, WELL), (LI1, PIN_A), (MET1, PIN_Y), (LI1, SPARE)],
+        boxes: Vec::new(),
+        nodes: Vec::new(),
+        child: None,
+        stranger: None,
         labels: vec![
             (NWELL_LABEL, "VPB", (9200, 21_000)),
             (SUBSTRATE_LABEL, "VNB", (9200, 2000)),
@@ -117,7 +131,11 @@ impl Sample {
 
     fn lef(&self) -> String {
         let mut s = String::from("VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n");
-        let _ = writeln!(s, "MACRO {}\n  CLASS CORE ;\n  ORIGIN 0 0 ;", CELL);
+        let _ = writeln!(s, "MACRO {}\n  CLASS CORE ;", CELL);
+        if let Some((x, y)) = self.foreign {
+            let _ = writeln!(s, "  FOREIGN {} {} {} ;", CELL, um(x), um(y));
+        }
+        let _ = writeln!(s, "  ORIGIN 0 0 ;");
         let _ = writeln!(s, "  SIZE {} BY {} ;", um(self.size.0), um(self.size.1));
         if let Some(site) = self.site {
             let _ = writeln!(s, "  SITE {} ;", site);
@@ -126,12 +144,19 @@ impl Sample {
             let _ = writeln!(s, "        RECT {} {} {} {} ;", um(r[0]), um(r[1]), um(r[2]), um(r[3]));
         };
         for pin in &self.pins {
-            let _ = writeln!(s, "  PIN {}\n    DIRECTION INOUT ;\n    USE {} ;\n    PORT", pin.name, pin.usage);
-            for (layer, r) in &pin.shapes {
-                let _ = writeln!(s, "      LAYER {} ;", layer);
-                rect(&mut s, r);
+            let _ = writeln!(s, "  PIN {}\n    DIRECTION INOUT ;", pin.name);
+            if !pin.usage.is_empty() {
+                let _ = writeln!(s, "    USE {} ;", pin.usage);
             }
-            let _ = writeln!(s, "    END\n  END {}", pin.name);
+            if !pin.shapes.is_empty() {
+                let _ = writeln!(s, "    PORT");
+                for (layer, r) in &pin.shapes {
+                    let _ = writeln!(s, "      LAYER {} ;", layer);
+                    rect(&mut s, r);
+                }
+                let _ = writeln!(s, "    END");
+            }
+            let _ = writeln!(s, "  END {}", pin.name);
         }
         s.push_str("  OBS\n");
         for (layer, r) in &self.obs {
@@ -154,9 +179,42 @@ impl Sample {
             let xy = point(*x, *y);
             cell.elems.push(GdsElement::GdsTextElem(GdsTextElem { string, layer: *layer, texttype: *texttype, xy, ..Default::default() }));
         }
+        for ((layer, boxtype), r) in &self.boxes {
+            let xy = [point(r[0], r[1]), point(r[2], r[1]), point(r[2], r[3]), point(r[0], r[3]), point(r[0], r[1])];
+            cell.elems.push(GdsElement::GdsBox(GdsBox { layer: *layer, boxtype: *boxtype, xy, ..Default::default() }));
+        }
+        for ((layer, nodetype), (x, y)) in &self.nodes {
+            let xy = vec![point(*x, *y)];
+            cell.elems.push(GdsElement::GdsNode(GdsNode { layer: *layer, nodetype: *nodetype, xy, ..Default::default() }));
+        }
         let mut library = GdsLibrary::new("limits");
         library.units = GdsUnits::new(1e-4, 1e-10);
+        if let Some((angle, (x, y), shapes)) = &self.child {
+            let mut child = GdsStruct::new("SAMPLE_PART");
+            for ((layer, datatype), r) in shapes {
+                let xy = vec![point(r[0], r[1]), point(r[2], r[1]), point(r[2], r[3]), point(r[0], r[3]), point(r[0], r[1])];
+                child.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: *layer, datatype: *datatype, xy, ..Default::default() }));
+            }
+            let strans = GdsStrans { angle: Some(*angle), ..Default::default() };
+            cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: "SAMPLE_PART".to_string(),
+                xy: point(*x, *y),
+                strans: Some(strans),
+                ..Default::default()
+            }));
+            library.structs.push(child);
+        }
         library.structs.push(cell);
+        if let Some(name) = self.stranger {
+            let mut other = GdsStruct::new(name);
+            other.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+                layer: OUTLINE.0,
+                datatype: OUTLINE.1,
+                xy: vec![point(0, 0), point(4600, 0), point(4600, 27_200), point(0, 27_200), point(0, 0)],
+                ..Default::default()
+            }));
+            library.structs.push(other);
+        }
         library
     }
 }
@@ -343,6 +401,46 @@ fn a_pin_is_judged_on_its_topmost_layer() {
     }
 }
 
+// a pin off every routing layer is placed at its own shapes, and the
+// cause says that a pin without USE was taken as a signal pin
+#[test]
+fn a_pin_off_the_routing_layers_is_placed_at_its_shapes() {
+    let mut cut = sample();
+    cut.pin("A").usage = "";
+    cut.pin("A").shapes = vec![("licon", [6050, 4250, 7750, 5950])];
+    let run = check(&cut, &["--only", "grid"]);
+    assert_eq!(run.code, Some(1), "{}", run.stdout);
+    let line = run.stdout.lines().find(|l| l.contains("grid  pin_layer")).unwrap_or_else(|| panic!("{}", run.stdout));
+    assert!(line.contains("(0.6900, 0.5100)  pin A has no shape on a routing layer (the LEF gives it no USE, so it is taken as a signal pin)"), "{}", line);
+
+    let mut bare = sample();
+    bare.pin("A").usage = "SIGNAL";
+    bare.pin("A").shapes.clear();
+    let run = check(&bare, &["--only", "grid"]);
+    let line = run.stdout.lines().find(|l| l.contains("grid  pin_layer")).unwrap_or_else(|| panic!("{}", run.stdout));
+    assert!(line.contains("(0.9200, 1.3600)  pin A has no shape on a routing layer"), "{}", line);
+    assert!(!line.contains("USE"), "{}", line);
+}
+
+// a placement turned by other than a quarter turn cannot be read, so the
+// grid check fails it as the LEF check does; a quarter turn is read
+#[test]
+fn a_turned_placement_fails_the_grid_check() {
+    let part = vec![(LI1, [0, 0, 1000, 1000])];
+    let mut quarter = sample();
+    quarter.obs.push(("li1", [13_000, 14_000, 14_000, 15_000]));
+    quarter.child = Some((90.0, (14_000, 14_000), part.clone()));
+    let run = check(&quarter, &["--only", "grid"]);
+    assert_eq!(run.code, Some(0), "{}", run.stdout);
+    let mut turned = quarter;
+    turned.child = Some((45.0, (14_000, 14_000), part));
+    for only in ["grid", "lef"] {
+        let run = check(&turned, &["--only", only]);
+        assert_eq!(run.code, Some(1), "{}", run.stdout);
+        assert!(run.stdout.contains(&format!("{}  not_read  (1.4000, 1.4000)  a reference turned by 45 degrees is not read", only)), "{}", run.stdout);
+    }
+}
+
 // ------------------------------------------------------------
 // LEF against GDS
 // ------------------------------------------------------------
@@ -422,6 +520,7 @@ fn the_substrate_is_named_through_a_tap() {
         cell.labels.retain(|(_, name, _)| *name != "VNB");
         let tap = shift([1000, 1000, 3000, 3000], 0, dy);
         cell.shapes.extend([(TAP, tap), (LICON, grow(tap, -500)), (LI1, tap)]);
+        cell.obs.push(("li1", tap));
         cell.labels.push((LI1_LABEL, "VNB", (2000, 2000 + dy)));
         cell
     };
@@ -466,6 +565,122 @@ fn the_substrate_pin_stays_out_of_the_nwell() {
     let mut past = sample();
     past.set_pin("VNB", &[[0, 0, 18_400, 15_750]]);
     fails(&past, "lef  pin_off_shape", "pin VNB rectangle (0.0000, 0.0000) to (1.8400, 1.5750) on pwell reaches into the n-well");
+}
+
+// ------------------------------------------------------------
+// Repairs of the LEF-against-GDS check
+// ------------------------------------------------------------
+#[test]
+fn a_pin_without_a_port_fails() {
+    for (name, usage) in [("VPWR", "POWER"), ("B", "SIGNAL")] {
+        let mut cell = sample();
+        cell.pins.push(Pin { name, usage, shapes: Vec::new() });
+        let run = check(&cell, &["--only", "lef"]);
+        assert_eq!(run.code, Some(1), "{}", run.stdout);
+        let role = if usage == "POWER" { "supply" } else { "signal" };
+        assert!(run.stdout.contains(&format!("lef  pin_without_port  (0.9200, 1.3600)  {} pin {} has no PORT geometry", role, name)), "{}", run.stdout);
+    }
+}
+
+// A's GDS metal reaches past its LEF rectangle on the left, right or both
+#[test]
+fn own_metal_beyond_the_pin_is_bare_past_the_tolerance() {
+    let reach = |left: i64, right: i64| {
+        let mut cell = sample();
+        cell.redraw(LI1, PIN_A, [PIN_A[0] - left, PIN_A[1], PIN_A[2] + right, PIN_A[3]]);
+        cell
+    };
+    passes(&reach(100, 0));
+    passes(&reach(100, 100));
+    fails(&reach(150, 0), "lef  pin_metal_bare", "0.0102 um2 of pin A's li1 metal lies outside its LEF shapes and every OBS, and it is wider than 0.01 um at (0.59, 0.34)");
+    // the wider reach is named, whichever side holds it
+    let run = check(&reach(150, 100), &["--only", "lef"]);
+    assert!(run.stdout.contains("pin_metal_bare  (0.5975, 0.6800)"), "{}", run.stdout);
+    let run = check(&reach(100, 150), &["--only", "lef"]);
+    assert!(run.stdout.contains("pin_metal_bare  (0.7825, 0.6800)"), "{}", run.stdout);
+}
+
+// Z on met1 beside Y, and a met1 strip between them drawn either way
+#[test]
+fn a_box_joins_nets_as_a_boundary_does() {
+    let pin_z = [14_500, 10_600, 17_700, 13_200];
+    let strip = [13_100, 11_500, 14_500, 12_300];
+    let two = || {
+        let mut cell = sample();
+        cell.pins.push(Pin { name: "Z", usage: "SIGNAL", shapes: vec![("met1", pin_z)] });
+        cell.shapes.push((MET1, pin_z));
+        cell.labels.push((MET1_LABEL, "Z", (16_100, 11_900)));
+        cell
+    };
+    passes(&two());
+    let mut boundary = two();
+    boundary.shapes.push((MET1, strip));
+    fails(&boundary, "lef  joined_nets", "one net carries the labels Y, Z");
+    let mut drawn_as_box = two();
+    drawn_as_box.boxes.push((MET1, strip));
+    fails(&drawn_as_box, "lef  joined_nets", "one net carries the labels Y, Z");
+}
+
+#[test]
+fn a_node_is_reported_as_not_read() {
+    let mut cell = sample();
+    cell.nodes.push((MET1, (11_500, 11_900)));
+    fails(&cell, "lef  not_read", "a NODE on 68/20 is not read");
+}
+
+// the GDS origin lies at the FOREIGN offset in the macro
+#[test]
+fn a_foreign_offset_is_applied() {
+    let mut origin = sample();
+    origin.foreign = Some((0, 0));
+    passes(&origin);
+    let mut moved = sample();
+    moved.foreign = Some((4600, 0));
+    fails(&moved, "lef  outline", "spans (0.4600, 0.0000) to (2.3000, 2.7200), LEF SIZE 1.84 BY 2.72");
+    // the same offset with the layout drawn 0.46 um to the left is sound
+    let mut drawn_left = moved;
+    for shape in drawn_left.shapes.iter_mut() {
+        shape.1 = shift(shape.1, -4600, 0);
+    }
+    for label in drawn_left.labels.iter_mut() {
+        label.2 .0 -= 4600;
+    }
+    passes(&drawn_left);
+}
+
+// a poly strip under A and under a pin B on the spare li1, through licon
+#[test]
+fn poly_under_the_resistor_marker_joins_no_nets() {
+    let joined = |marker: Option<Rect>| {
+        let mut cell = sample();
+        cell.obs.clear();
+        cell.pins.push(Pin { name: "B", usage: "SIGNAL", shapes: vec![("li1", SPARE)] });
+        cell.labels.push((LI1_LABEL, "B", (14_800, 6800)));
+        cell.shapes.push((POLY, [6300, 8000, 15_400, 9500]));
+        cell.shapes.push((LICON, [6500, 8300, 7200, 9000]));
+        cell.shapes.push((LICON, [14_300, 8300, 15_000, 9000]));
+        if let Some(m) = marker {
+            cell.shapes.push((POLY_RESISTOR, m));
+        }
+        cell
+    };
+    let run = check(&joined(None), &["--only", "lef"]);
+    assert!(run.stdout.contains("one net carries the labels A, B"), "{}", run.stdout);
+    let run = check(&joined(Some([10_000, 7900, 10_450, 9600])), &["--only", "lef"]);
+    assert_eq!(run.code, Some(0), "{}", run.stdout);
+}
+
+#[test]
+fn a_top_structure_without_a_macro_is_a_finding() {
+    let mut cell = sample();
+    cell.stranger = Some("OTHER_X1");
+    let run = check(&cell, &[]);
+    assert_eq!(run.code, Some(1), "{}", run.stdout);
+    for only in ["grid", "lef"] {
+        assert!(run.stdout.contains(&format!("OTHER_X1  {}  no_macro", only)), "{}", run.stdout);
+    }
+    assert!(run.stdout.contains(&format!("{}  pass   pass   pass", CELL)), "{}", run.stdout);
+    assert!(run.stdout.contains("2 cells, 1 pass, 1 fail"), "{}", run.stdout);
 }
 
 // ------------------------------------------------------------

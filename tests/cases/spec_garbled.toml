@@ -4,9 +4,10 @@
 
 # kit files, under $PDK_ROOT/NAME
 [kit]
-name      = "sky130A"
-techlef   = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-layer_map = "libs.tech/klayout/tech/sky130A.map"
+name             = "sky130A"
+techlef          = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+layer_map        = "libs.tech/klayout/tech/sky130A.map"
+layer_properties = "libs.tech/klayout/tech/sky130A.lyp"
 
 # the row: one unithd site high, outlined by areaid.standardc
 [row]
@@ -31,9 +32,17 @@ substrate = "pwell"
 
 # licon joins li1 to poly and to taps, and a tap joins the n-well that it
 # lies in or else the substrate; diffusion is left out, so that devices
-# join no nets
+# join no nets. Poly under poly.short (66/15) is the kit's
+# res_generic_po resistor (rmp in its Magic technology), not a conductor.
 [nets]
-local = "li1"
-poly  = ["66/20"]
-tap   = ["65/44"]
-licon = ["66/44"]
+local         = "li1"
+poly          = ["66/20"]
+poly_resistor = ["66/15"]
+tap           = ["65/44"]
+licon         = ["66/44"]
+
+# own-net metal beyond a pin's LEF shapes and outside every OBS is let
+# through up to this width, the most that the inset pin rectangle of the
+# lef_pin_off_shape fault's inside case leaves bare
+[lef]
+bare_metal_um = 0.01

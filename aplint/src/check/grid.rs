@@ -113,6 +113,9 @@ impl Check for Grid {
         match &cell.gds {
             None => out.find(cell, NAME, "no_layout", (0, 0), "no GDS structure of this name, so its vertices are not judged"),
             Some(gds) => {
+                for (what, x, y) in &gds.problems {
+                    out.find(cell, NAME, "not_read", (*x, *y), format!("{}, so its vertices are not judged", what));
+                }
                 let mut by_layer: BTreeMap<(i16, i16), Vec<(i64, i64)>> = BTreeMap::new();
                 for s in &gds.shapes {
                     for v in s.vertices.iter().filter(|v| off(v)) {
@@ -150,7 +153,10 @@ impl Check for Grid {
             let own = match own {
                 Some(l) => l,
                 None => {
-                    out.find(cell, NAME, "pin_layer", (0, 0), format!("pin {} has no shape on a routing layer", pin.name));
+                    let all: Vec<Rect> = pin.shapes.iter().map(|(_, r)| *r).collect();
+                    let at = Rect::bounding(&all).map(|b| b.centre()).unwrap_or((width / 2 - lef.origin.0, height / 2 - lef.origin.1));
+                    let taken = if pin.use_given { "" } else { " (the LEF gives it no USE, so it is taken as a signal pin)" };
+                    out.find(cell, NAME, "pin_layer", at, format!("pin {} has no shape on a routing layer{}", pin.name, taken));
                     continue;
                 }
             };

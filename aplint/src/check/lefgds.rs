@@ -59,13 +59,20 @@ impl Check for LefGds {
             out.find(cell, NAME, "not_read", (*x, *y), format!("{}, so its layer is not judged", what));
         }
 
+        // every pin with a port
+        let centre = lef.size.map(|(w, h)| (w / 2 - lef.origin.0, h / 2 - lef.origin.1)).unwrap_or((0, 0));
+        for pin in lef.pins.iter().filter(|p| p.shapes.is_empty()) {
+            let role = if pin.supply { "supply" } else { "signal" };
+            out.find(cell, NAME, "pin_without_port", centre, format!("{} pin {} has no PORT geometry", role, pin.name));
+        }
+
         // every LEF pin shape on metal of its own net and layer
         let pin_names: BTreeSet<&str> = lef.pins.iter().map(|p| p.name.as_str()).collect();
         for pin in &lef.pins {
             let layers: BTreeSet<&str> = pin.shapes.iter().map(|(l, _)| l.as_str()).collect();
             for layer in layers {
                 if !conductors.iter().any(|c| c == layer) {
-                    let at = pin.on(layer).first().map(|r| r.centre()).unwrap_or((0, 0));
+                    let at = pin.on(layer).first().map(|r| r.centre()).unwrap_or(centre);
                     out.find(cell, NAME, "pin_layer", at, format!("pin {} has shapes on {}, which is not a conductor layer of the map", pin.name, layer));
                     continue;
                 }
@@ -133,6 +140,37 @@ impl Check for LefGds {
                     .map(|(r, _)| r.centre())
                     .unwrap_or((0, 0));
                 out.find(cell, NAME, "joined_nets", at, format!("one net carries the labels {}", names.iter().cloned().collect::<Vec<_>>().join(", ")));
+            }
+        }
+
+        // a pin's own metal under its shapes or an OBS, because a router
+        // keeps its spacing only to the LEF's shapes
+        let side = ctx.spec.bare_metal + 1;
+        for layer in conductors.iter().filter(|l| ctx.tech.is_routing(l)) {
+            let obs = lef.obs_on(layer);
+            for pin in lef.pins.iter().filter(|p| !p.shapes.is_empty()) {
+                let own = nets.named(layer, &pin.name);
+                let mut cover: Vec<Rect> = pin.on(layer);
+                cover.extend(obs.iter().copied());
+                let mut bare = Vec::new();
+                for r in &own {
+                    let pieces = uncovered(r, &cover);
+                    cover.push(*r);
+                    bare.extend(pieces);
+                }
+                if let Some(square) = crate::geom::square_inside(&bare, side) {
+                    let piece = bare.iter().copied().find(|b| b.overlaps(&square)).unwrap_or(square);
+                    out.find_area(
+                        cell,
+                        NAME,
+                        "pin_metal_bare",
+                        &piece,
+                        format!(
+                            "{} um2 of pin {}'s {} metal lies outside its LEF shapes and every OBS, and it is wider than {} um at ({}, {})",
+                            um2(area(&bare)), pin.name, layer, um(ctx.spec.bare_metal), um(square.x1), um(square.y1)
+                        ),
+                    );
+                }
             }
         }
 
