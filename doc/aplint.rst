@@ -5,29 +5,38 @@ aplint manual
 -----------
 
 aplint reads a standard-cell library's GDS and LEF beside the kit's
-technology LEF and LEF/DEF layer map, and gives each cell a verdict of pass
-or fail. A cell passes when no check finds anything in it. Every finding
-names its cell, its check, its kind, its cause and its place in the cell's
-own microns. aplint runs no DRC deck and no LVS, and its verdicts are not
-sign-off, which is the ``signoff`` command's.
+technology LEF, LEF/DEF layer map and KLayout layer properties, and gives
+each cell a verdict of pass or fail. A cell passes when no check finds
+anything in it. Every finding names its cell, its check, its kind, its
+cause and its place in the cell's own microns. aplint runs no DRC deck and
+no LVS, and its verdicts are not sign-off, which is the ``signoff``
+command's.
 
-At this release aplint has two checks, ``grid`` and ``lef``. The wells,
-abutment, pin access and Liberty checks of the architecture are not built
-yet and are listed in ``signoff/pending``.
+At this release aplint has two checks, ``grid`` and ``lef``, described in
+Section 4. The wells, tap distance, abutment, pin access, routing and
+Liberty checks of the architecture are not built yet and are listed in
+``signoff/pending``. aplint does not read Liberty, the kit's Magic
+technology file, DEF, SPICE or CDL netlists, GDS properties or the
+labels of placed structures, and in a LEF it does not read PROPERTY
+statements, which are set aside and counted (Section 3.2).
 
 2. Command line
 ---------------
 
-The only command is ``check``. The library's own rules are read from its
-specification file, ``spec/arith.toml`` for arith::
+aplint is built by ``make aplint`` (or by ``make``), and the binary is
+``build/target/release/aplint``. The only command is ``check``. The
+library's own rules are read from its specification file,
+``spec/arith.toml`` for arith::
 
-    aplint check --spec spec/arith.toml --gds build/gds/FA_X1.gds --lef lef/FA_X1.lef
+    build/target/release/aplint check --spec spec/arith.toml \
+        --gds build/gds/FA_X1.gds --lef lef/FA_X1.lef
 
-The options are listed below.
+The options are listed below. ``aplint check --help`` prints them and
+exits 0.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 26 74
 
    * - Option
      - Meaning
@@ -38,13 +47,16 @@ The options are listed below.
        may be in one file only.
    * - ``--lef FILE``
      - A cell LEF file. May be given more than once. Every MACRO is a cell
-       of the library.
+       of the library. A technology LEF given here is refused with a
+       message that says so.
    * - ``--techlef FILE``
      - The technology LEF. By default it is the specification's
        ``[kit] techlef`` under ``$PDK_ROOT/NAME``.
    * - ``--layer-map FILE``
-     - The LEF/DEF layer map. By default it is the specification's
-       ``[kit] layer_map`` under ``$PDK_ROOT/NAME``.
+     - The LEF/DEF layer map. By default it is ``[kit] layer_map``.
+   * - ``--layer-properties FILE``
+     - The KLayout layer properties. By default it is
+       ``[kit] layer_properties``.
    * - ``--only CHECK``
      - Runs one check (``grid`` or ``lef``). May be given more than once.
    * - ``--list``
@@ -69,48 +81,115 @@ The exit status is given below.
      - At least one cell fails.
    * - 2
      - An input is missing, empty, unreadable or garbled, or the command
-       line is wrong. The message names the file, and no verdict is given.
+       line is wrong. The message names the file and says in a sentence
+       what is wrong with it, and no verdict is given.
 
 3. Inputs
 ---------
 
-The GDS is read with gds21 and the cell LEF with lef21. The technology LEF
-and the layer map are read by readers of aplint's own, which stop with
-status 2 at any statement that they do not know. The database unit is taken
-from the GDS units record in metres. Every coordinate is held as a whole
-number of 0.0001 um, so GDS and LEF values meet exactly. Placed structures
-are flattened into the cell, and their labels are dropped, because they
-name the pins of the placed cell.
+3.1 The specification file
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification file holds the sections below. Rule values (site size,
-manufacturing grid, track pitch and offset, via shapes) are read from the
-technology LEF and are not repeated in it.
+The specification file is TOML, and an unknown key is an input error. Rule
+values (site size, manufacturing grid, track pitch and offset, via shapes)
+are read from the technology LEF and are not repeated in it. Its keys are
+below. A GDS layer is written as the string ``"L/D"`` (layer and
+datatype).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 86
+   :widths: 30 22 48
 
-   * - Section
-     - Keys
-   * - ``[kit]``
-     - ``name``, the kit's folder under ``$PDK_ROOT``, and ``techlef`` and
-       ``layer_map``, the two kit files under it.
-   * - ``[row]``
-     - ``site``, ``height_um`` (which must equal the site's height) and
-       ``outline``, the GDS layer of the boundary marker.
-   * - ``[lattice]``
-     - ``columns`` and ``rows``, the vertical and horizontal routing layers
-       whose pitch and offset give the routing lattice, ``min_points``,
-       the lattice crossings that a signal pin must hold, and ``pin_vias``,
-       the via whose shape must fit on a pin of each layer.
-   * - ``[wells]``
-     - ``drawing`` and ``labels``, GDS layers of the wells that the map
-       does not name, and ``substrate``, the well layer that stands for the
-       undrawn substrate outside the n-well.
-   * - ``[nets]``
-     - ``local``, ``poly``, ``tap`` and ``licon``. Through licon, li1 joins
-       poly and taps. A tap joins the well that it lies in, or else the
-       substrate. Diffusion is left out, so devices join no nets.
+   * - Key
+     - Value
+     - Meaning
+   * - ``kit.name``
+     - string
+     - The kit's folder under ``$PDK_ROOT`` (``sky130A``).
+   * - ``kit.techlef``, ``kit.layer_map``, ``kit.layer_properties``
+     - string, a path
+     - The technology LEF, the LEF/DEF layer map and the KLayout layer
+       properties, under the kit's folder.
+   * - ``row.site``
+     - string
+     - The row's site, which must be a SITE of the technology LEF.
+   * - ``row.height_um``
+     - number, um
+     - The row height, which must equal the site's height.
+   * - ``row.outline``
+     - GDS layer
+     - The boundary marker (areaid.standardc, ``"81/4"``).
+   * - ``lattice.columns``, ``lattice.rows``
+     - string, a layer
+     - The vertical and the horizontal routing layer whose track pitch and
+       offset give the lattice.
+   * - ``lattice.min_points``
+     - integer, at least 1
+     - The lattice crossings that a signal pin must hold.
+   * - ``lattice.pin_vias``
+     - table of layer = via
+     - The via whose shape must fit on a pin of each routing layer.
+   * - ``wells.drawing``, ``wells.labels``
+     - table of layer = list of GDS layers
+     - Well shapes and well labels that the layer map does not name.
+   * - ``wells.substrate``
+     - string, a layer
+     - The well layer that stands for the undrawn substrate outside the
+       n-well (``pwell``).
+   * - ``nets.local``
+     - string, a layer
+     - The routing layer that licon reaches (``li1``).
+   * - ``nets.poly``, ``nets.tap``, ``nets.licon``
+     - list of GDS layers
+     - Poly, tap and licon. Through licon, li1 joins poly and taps. A tap
+       joins the well that it lies in, or else the substrate. Diffusion is
+       left out, so devices join no nets.
+   * - ``nets.poly_resistor``
+     - list of GDS layers
+     - The marker of poly resistors. Poly under it is a resistor body and
+       joins nothing. For sky130A this is poly.short (66/15), which the
+       kit's Magic technology reads as the res_generic_po resistor.
+   * - ``lef.bare_metal_um``
+     - number, um
+     - The widest own-net metal outside a pin's LEF shapes that the lef
+       check lets through (Section 4.2).
+
+Every layer that the file names is checked before any cell is read. A GDS
+layer must be one of the kit's layer properties, a layer name must be a
+layer of the technology LEF (a routing layer where the key needs one), and
+no list or table may be empty. Any other value is an input error that
+names the key, for example ``nets.poly: 66/2 is not a layer of the kit's
+layer properties``.
+
+3.2 GDS and LEF
+~~~~~~~~~~~~~~~
+
+The GDS is read with gds21 and the cell LEF with lef21. The technology
+LEF, the layer map and the layer properties are read by readers of
+aplint's own, which stop with status 2 at any statement that they do not
+know. The database unit is taken from the GDS units record in metres.
+Every coordinate is held as a whole number of 0.0001 um, so GDS and LEF
+values meet exactly.
+
+Placed structures are flattened into the cell, and their labels are
+dropped, because they name the pins of the placed cell. A BOX element is
+read as a rectangle on its layer and box type, as KLayout and Magic read
+it. A NODE element, a path with round ends, a polygon that is not
+Manhattan and a placement turned by other than a quarter turn or
+magnified are not read, and each is a ``not_read`` finding of both checks
+at its place.
+
+A cell is a LEF MACRO. Its GDS structure is the one that FOREIGN names,
+and a FOREIGN offset is applied, so the structure's origin lies at the
+offset in the macro. A top structure of the GDS (one that no other
+structure places) that no macro names is a cell without a LEF view, and
+fails every check with a ``no_macro`` finding.
+
+lef21 stops at PROPERTYDEFINITIONS and PROPERTY statements, so aplint
+blanks them in a copy of the file that keeps every line number, and the
+summary and the report (``properties_set_aside``) give how many were set
+aside. A VIA, ITERATE or PATH in a PORT or OBS and a FOREIGN with an
+orientation are input errors.
 
 4. Checks
 ---------
@@ -119,8 +198,8 @@ technology LEF and are not repeated in it.
 ~~~~~~~~
 
 The grid check judges the LEF SIZE, SITE and ORIGIN, every LEF coordinate
-and GDS vertex, and the place of every signal pin. Its kinds of finding are
-below.
+and GDS vertex, and the place of every signal pin. A pin without USE is
+taken as a signal pin. Its kinds of finding are below.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +220,14 @@ below.
    * - ``off_grid``
      - LEF coordinates, or GDS vertices of one layer, lie off the
        manufacturing grid. One finding names the count and the first.
+   * - ``not_read``
+     - Geometry that the reader could not read (Section 3.2), whose
+       vertices are therefore not judged.
    * - ``pin_layer``
      - A signal pin has no routing-layer shape, or lies on a layer for
-       which the specification names no via.
+       which the specification names no via. The finding stands at the
+       pin's shapes, or at the cell's centre if it has none, and says when
+       the pin was taken as a signal pin for want of a USE.
    * - ``pin_off_lattice``
      - A signal pin holds fewer lattice crossings than ``min_points`` on
        its own layer, which is its highest routing layer. A crossing counts
@@ -153,6 +237,8 @@ below.
    * - ``no_layout``
      - No GDS structure has the cell's name, so its vertices are not
        judged.
+   * - ``no_macro``
+     - A top GDS structure has no LEF macro.
 
 The count of each pin is reported as the figure ``PIN.lattice_points``.
 The lattice is the columns of the vertical layer and the rows of the
@@ -178,10 +264,16 @@ li1, and through taps to the wells. Its kinds of finding are below.
    * - ``outline``
      - The outline marker is missing, has gaps, or does not span the LEF
        SIZE from the origin.
+   * - ``pin_without_port``
+     - A pin, supply or signal, has no PORT geometry.
    * - ``pin_off_shape``
      - A LEF pin rectangle does not lie wholly on GDS shapes of its layer
        on a net labelled with the pin's name. A substrate pin must stay out
        of the n-well, and the substrate must carry its name.
+   * - ``pin_metal_bare``
+     - Routing-layer metal of a pin's own net lies outside the pin's LEF
+       shapes and every OBS of its layer, and is wider than
+       ``lef.bare_metal_um`` somewhere.
    * - ``pin_layer``
      - A LEF pin lies on a layer that the map does not make a conductor.
    * - ``label_without_pin``
@@ -194,15 +286,24 @@ li1, and through taps to the wells. Its kinds of finding are below.
      - Routing-layer metal on no LEF pin's net lies outside every OBS of
        its layer.
    * - ``not_read``
-     - A polygon or path is not Manhattan, a path is round-ended, or a
-       placement is turned by other than a quarter turn or magnified, so
-       its layer is not judged there.
+     - Geometry that the reader could not read (Section 3.2), so its layer
+       is not judged there.
    * - ``no_layout``
      - No GDS structure has the cell's name.
+   * - ``no_macro``
+     - A top GDS structure has no LEF macro.
 
-Metal on a pin's own net need not be covered by the pin. A LEF pin that
-leaves part of its net's metal uncovered therefore passes, as Section 9 of
-the architecture requires of a pin inset by one grid unit.
+A router keeps its spacing only to the shapes of the LEF, so metal of a
+pin's own net that neither the pin nor an OBS covers lets another net's
+wire come closer to it than the rule allows. Such metal is let through up
+to 0.01 um wide (``lef.bare_metal_um``). That is the most that the
+specification's sound case of an inset pin leaves bare (a pin rectangle
+inset by 0.005 um and moved by 0.005 um, Section 9 of the architecture),
+and a router that keeps the layer's spacing from the LEF shape then comes
+at most 0.01 um closer to the metal than the rule. A region counts as
+wider than the tolerance when a square of that side plus 0.0001 um fits
+inside it. The kit's hd and hdll cells give this finding only on the met5
+pins of probec_p_8 (doc/kit_list.txt).
 
 5. Reports
 ----------
@@ -213,30 +314,58 @@ cell, check, kind, place and cause. With ``--list`` it shows every finding
 and then a summary of the counts by kind, which names each finding of a
 kind that has eight or fewer.
 
-The JSON report holds the inputs, the checks run, and for each cell its
-verdict and each check's verdict, findings and figures. A finding holds
-``cell``, ``check``, ``kind``, ``cause``, ``x_um`` and ``y_um``, and
-``area_um`` (x1, y1, x2, y2) where the finding is an area. The KLayout
-marker database holds one item a finding, in a category named after its
-check, with a box on the finding's place and its kind and cause as text.
+The JSON report holds the inputs, the checks run, the count of LEF
+PROPERTY statements set aside, and for each cell its verdict and each
+check's verdict, findings and figures. A finding holds ``cell``,
+``check``, ``kind``, ``cause``, ``x_um`` and ``y_um``, and ``area_um``
+(x1, y1, x2, y2) where the finding is an area. The KLayout marker
+database holds one item a finding, in a category named after its check,
+with a box on the finding's place and its kind and cause as text, every
+character kept. It opens over the layout with::
 
-6. The kit list
----------------
+    klayout build/gds/FA_X1.gds -m build/aplint/arith.lyrdb
 
-``make kit-list`` runs ``aplint check --list`` over the whole of
-sky130_fd_sc_hd (437 cells) with ``spec/arith.toml``. It gates nothing. Its
-summary is committed as ``doc/kit_list.txt``, and signoff's rebuilt check
-holds it equal to the one just written.
+6. The kit lists
+----------------
 
-The whole kit list (both checks on all 437 cells, reading the kit's GDS and
-LEF) takes 0.36 s of wall time and 44 MB on one thread, the median of ten
-runs of the command below on this project's 8-core machine, with the
-slowest run at 0.38 s. Bound to one core (``taskset -c 0``), the median is
-0.41 s. ::
+Two lists run aplint with ``--list`` and ``spec/arith.toml`` over the kit's
+own libraries. They gate nothing, their summaries are committed, and
+signoff's rebuilt check holds each equal to the one just written. Both run
+in ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - Target
+     - Library and files
+     - Cells
+     - Summary
+   * - ``make kit-list``
+     - sky130_fd_sc_hd, its GDS with sky130_fd_sc_hd.lef and
+       sky130_ef_sc_hd.lef
+     - 446, of which 318 pass and 128 fail
+     - ``doc/kit_list.txt``
+   * - ``make kit-list-hdll``
+     - sky130_fd_sc_hdll as shipped under ``$PDK_ROOT/sky130_fd_sc_hdll``,
+       its GDS and merged LEF, with the hd technology LEF
+     - 334, of which 288 pass and 46 fail
+     - ``doc/kit_list_hdll.txt``
+
+The hd GDS holds 446 structures. 437 are macros of sky130_fd_sc_hd.lef and
+eight are macros of sky130_ef_sc_hd.lef, and sky130_ef_sc_hd__fill_2 is in
+neither, so it is the list's one ``no_macro`` finding. In the hdll list,
+999 PROPERTY statements are set aside, and the top structures
+sky130_fd_sc_hdll__muxb and sky130_fd_sc_hdll__tap have no macro.
+
+Each list was timed ten times with the command below while ngspice runs
+shared the machine's 8 cores. The hd list took a median of 0.47 s of wall
+time and 44 MB, and the hdll list 0.45 s and 40 MB. Bound to one core
+(``taskset -c 0``), the hdll list took 0.38 s. ::
 
     for i in $(seq 10); do
         /usr/bin/time -f "%e s %M kB" build/target/release/aplint check --list \
             --spec spec/arith.toml \
-            --gds $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
-            --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef > /dev/null
+            --gds $PDK_ROOT/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds \
+            --lef $PDK_ROOT/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef > /dev/null
     done

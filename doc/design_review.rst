@@ -2,13 +2,16 @@ Design review findings
 ======================
 
 This table holds the ten findings (R1 to R10) of *Design review of the
-architecture* and names the test or run that covers each, as
-*aplint and the arith cell library — architecture*, Section 10, requires.
-At this landing FA_X1 is drawn in Magic Tcl and taken through the
-machine's ``signoff`` command (drc, abutment, lvs, pex, lef and original),
-and aplint has its readers and its grid and LEF-against-GDS checks, with the
-pin off track, width off the sites and LEF pin off its shape faults. The
-status column is given for that landing.
+architecture* and the four (R11 to R14) of its second part, *Review of the
+change to the fast compressor, characterisation start and readers*, and
+names the test or run that covers each, as *aplint and the arith cell
+library — architecture*, Section 10, requires. At this landing FA_X1,
+CMP42_X1, SRBA_X1P and RBA_X1 are drawn in Magic Tcl and taken through the
+machine's ``signoff`` command (drc, abutment, lvs, pex, lef, original and
+their own benches), and aplint has its readers and its grid and
+LEF-against-GDS checks, with the pin off track, width off the sites and
+LEF pin off its shape faults. The status column is given for that
+landing.
 
 The findings, their fixes and their status are listed below.
 
@@ -167,8 +170,8 @@ The findings, their fixes and their status are listed below.
        budgeted. The arith library keeps all pairs (232 junctions, about
        7,000 searches).
      - The recorded time of the kit-list run. Built so far: the grid and
-       lef checks over all 437 kit cells take 0.36 s on one thread
-       (*aplint manual*, Section 6).
+       lef checks over the 446 structures of the hd kit take 0.47 s and
+       over the 334 of hdll 0.45 s (*aplint manual*, Section 6).
      - Open. Abutment and routing, whose pairs this finding bounds, are
        not built yet.
    * - R10. A fault command that runs the whole checker fails on a clean
@@ -185,3 +188,65 @@ The findings, their fixes and their status are listed below.
        ``--only lef``, caught 3 of 3.
      - Closed for the three faults built. nwell_pulled_back, buried_pin
        and rise_halved come with their checks.
+   * - R11. Kit GDS structures with no LEF macro break the kit list
+     - Medium
+     - The kit's hd GDS holds 446 structures against 437 macros in
+       sky130_fd_sc_hd.lef. The nine others are sky130_ef_sc_hd cells,
+       eight of them in sky130_ef_sc_hd.lef and fill_2 in none, and the
+       hdll GDS has wrapper structures with no macro. If a structure
+       without a macro were an input error, the kit list would exit 2 and
+       fail CI although it gates nothing, and the abutment check, which
+       reads the kit GDS for its neighbours, would stop too.
+     - A structure of the library under check that has no macro is a
+       finding, never an input error. Extra structures in a kit file that
+       is read only for neighbour cells are information.
+     - ``a_top_structure_without_a_macro_is_a_finding`` (two top cells and
+       one macro, one cell failing, exit 1) in ``aplint/tests/limits.rs``;
+       ``the_kit_list_reads_every_cell`` (nine ``no_macro`` findings with
+       the fd LEF alone, only fill_2 with both hd LEFs) and
+       ``the_hdll_library_is_read_as_shipped`` in
+       ``aplint/tests/library.rs``; ``make kit-list`` and
+       ``make kit-list-hdll`` in ``make check``.
+     - Closed for the library under check. No check reads a kit file for
+       neighbour cells yet, so the information case waits for the
+       abutment check.
+   * - R12. The area bar of the kit study rejects the fast structure at
+       once
+     - Medium
+     - The fast structure's hand count of 47 to 51 sites is 1.47 to 1.59
+       times two fa_1 (32 sites), and RBA_X1 at 49 to 54 sites against 41
+       passes a 20% area bar only at 49 sites, so step 11 would order a
+       second redraw of the cells that step 5 has just drawn.
+     - CMP42_X1 and RBA_X1 are judged in the kit study on area times
+       delay_max and on energy, not on area alone.
+     - The kit comparison study's table.
+     - Open. The redesign on the fast structure and the kit study are not
+       built yet.
+   * - R13. The structure of Section 3.4 broke the conditions of
+       Section 3.3
+     - Medium
+     - The third level's select and data come from the second level's
+       transmission-gate multiplexers, not from gate outputs, so the
+       simulated 73-device circuit was one that Section 3.3 forbade.
+     - A multiplexer's data and select may come from one other
+       multiplexer, so that no path crosses more than two transmission
+       gates between restoring stages, while pins still drive only gates
+       and outputs are still restored.
+     - The redesign's schematic, and signoff's lvs check and its logic
+       check at both corners, which drive every input vector.
+     - Open. The redesign on the fast structure is not built yet.
+   * - R14. The energy walk of Section 8.1 cannot exist
+     - Low
+     - A walk in which every input toggles exactly once from every state
+       of the others uses each edge of the input cube once, which needs at
+       most two states of odd degree. With three inputs all eight states
+       have degree 3 and with five all 32 have degree 5, so edges must
+       repeat, and a cell and its kit reference could be walked
+       differently.
+     - Every input rises once and falls once from every state of the
+       others, n 2^n steps, a closed walk that always exists and visits
+       every state n times.
+     - The tests of ``benches/generate.py`` in ``tests/test_benches.py``,
+       which count every directed step exactly once for FA_X1 (three
+       inputs) and CMP42_X1 (five).
+     - Closed. The four benches walk this way from this landing.

@@ -24,11 +24,34 @@ needs and calls it). It runs aplint on the library (a failing cell stops it),
 the exhaustive test of the Verilog models against the equations of the
 specification, aplint's own tests and the tests of the project's studies,
 benches and faults, lists
-the kit's cells with aplint (`make kit-list`, not gated), prints the open
+the cells of the kit's hd and hdll libraries with aplint (`make kit-list` and
+`make kit-list-hdll`, not gated), prints the open
 items and runs `signoff run signoff/arith.toml` whole, and its last line is
 signoff's verdict. Only a last line of
 `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending` with its reason.
+
+## aplint
+
+`make aplint` builds the checker as `build/target/release/aplint`. Today it
+has two checks: `grid` (row height, whole sites, the manufacturing grid and
+signal pins on the routing lattice) and `lef` (the LEF abstract against the
+GDS: outline, pin shapes on their own metal, pins without a port, own-net
+metal outside the pin shapes, labels, joined nets and metal outside every
+OBS). The wells, tap distance, abutment, pin access, routing and Liberty
+checks are listed in `signoff/pending`. A run on one cell, and the command
+that opens its markers over the layout in KLayout:
+
+    build/target/release/aplint check --spec spec/arith.toml \
+        --gds build/gds/FA_X1.gds --lef lef/FA_X1.lef --lyrdb build/aplint/fa_x1.lyrdb
+    klayout build/gds/FA_X1.gds -m build/aplint/fa_x1.lyrdb
+
+aplint reads GDS, cell LEF, the kit's technology LEF, LEF/DEF layer map and
+KLayout layer properties, and a specification file in TOML. It does not
+read Liberty, the Magic technology file, DEF, netlists or GDS properties,
+and it sets LEF PROPERTY statements aside and counts them. doc/aplint.rst
+is its manual and gives the value form of every key of the specification
+file.
 
 ## Layout of the repository
 
@@ -41,6 +64,6 @@ everything that failed is listed in `signoff/pending` with its reason.
 | lef/, verilog/ | committed views, each equal to its rebuilt copy |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
 | tests/ | tests of the sizing studies, of the benches and their second simulations, of aplint's reports and of the fault margins, and the exhaustive test of the Verilog models against the equations (tests/models, `make models`); tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
-| doc/ | datasheet, aplint manual, the kit list summary and the design review table |
+| doc/ | datasheet, aplint manual, the summaries of the two kit lists and the design review table |
 
 Build output goes to build/ and is never committed.
