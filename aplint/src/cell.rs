@@ -45,12 +45,12 @@ impl Context {
             }
         }
         let site = tech.sites.get(&spec.site).ok_or_else(|| {
-            InputError::new(&spec.path, format!("site {} is not in {}", spec.site, tech.path.display()))
+            InputError::new(&spec.path, format!("row.site: {} is not a SITE of {}", spec.site, tech.path.display()))
         })?;
         if site.height != spec.height {
             return Err(InputError::new(
                 &spec.path,
-                format!("row height {} um differs from site {} of {} um", to_um(spec.height), spec.site, to_um(site.height)),
+                format!("row.height_um: {} um differs from site {} of {} um", to_um(spec.height), spec.site, to_um(site.height)),
             ));
         }
         for (role, name, direction, way) in [
@@ -66,9 +66,10 @@ impl Context {
             tech.tracks(name)?;
         }
         for (layer, via) in &spec.lattice.pin_vias {
-            tech.via_shape(via, layer)?;
+            tech.via_shape(via, layer)
+                .map_err(|e| InputError::new(&spec.path, format!("lattice.pin_vias.{}: {} in {}", layer, e.message, e.file)))?;
             if !map.knows(layer) {
-                return Err(InputError::new(&map.path, format!("the layer map has no layer {}", layer)));
+                return Err(InputError::new(&map.path, format!("the layer map has no layer {}, which lattice.pin_vias of {} names", layer, spec.path.display())));
             }
         }
         if tech.layer(&spec.substrate).is_none() {

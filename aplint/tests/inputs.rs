@@ -524,6 +524,10 @@ fn an_unknown_or_missing_specification_layer_names_its_key() {
         ("drawing   = { nwell = [\"64/20\"] }", "drawing   = { nwel = [\"64/20\"] }", "wells.drawing.nwel"),
         ("labels    = { pwell = [\"64/59\"] }", "labels    = { pwell = [] }", "wells.labels.pwell: the list is empty"),
         ("pin_vias   = { li1 = \"L1M1_PR\", met1 = \"M1M2_PR\" }", "pin_vias   = {}", "lattice.pin_vias: the table is empty"),
+        ("met1 = \"M1M2_PR\"", "met1 = \"M1M2_PX\"", "lattice.pin_vias.met1: no VIA M1M2_PX is defined"),
+        ("columns    = \"met2\"", "columns    = \"met1\"", "lattice.columns: met1 is not a vertical layer"),
+        ("site      = \"unithd\"", "site      = \"unithdx\"", "row.site: unithdx is not a SITE"),
+        ("substrate = \"pwell\"", "substrate = \"pwel\"", "wells.substrate: pwel is not a layer"),
     ];
     for (old, new, says) in cases {
         let scratch = Scratch::new();
