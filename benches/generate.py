@@ -10,8 +10,8 @@ import library
 import study
 
 # Every delay must end within half a step, which figures.py checks. The
-# slowest are those of the CMP42_X1 and RBA_X1 references at ss, 2.0 and
-# 2.1 ns through two fa_1.
+# slowest are those of the CMP42_X1 and RBA_X1 references at ss, 1.86 and
+# 1.92 ns through two fa_1.
 STEP   = 5e-9
 LEAD   = 50e-12
 SLEW   = 50e-12
@@ -43,13 +43,15 @@ KIT_PORTS = {
 
 # Each reference is (instance, kit cell, {port: net}). A net named after a
 # pin of the cell is that pin, and any other net lies inside the reference.
+# A net formed inside a reference drives the fastest free input of its kit
+# cell, the latest net first, and fa_1 ranks CIN, B, A from the fastest.
 REFERENCES = {
     "FA_X1": [
         ("fa", FA_1, {"A": "A", "B": "B", "CIN": "CIN", "COUT": "COUT", "SUM": "SUM"}),
     ],
     "CMP42_X1": [
         ("fa1", FA_1, {"A": "X1", "B": "X2", "CIN": "X3", "COUT": "COUT", "SUM": "s1"}),
-        ("fa2", FA_1, {"A": "s1", "B": "X4", "CIN": "CIN", "COUT": "CARRY", "SUM": "SUM"}),
+        ("fa2", FA_1, {"A": "CIN", "B": "X4", "CIN": "s1", "COUT": "CARRY", "SUM": "SUM"}),
     ],
     "SRBA_X1P": [
         ("xor", XOR_1, {"A": "A", "B": "B", "X": "SN"}),
@@ -58,8 +60,8 @@ REFERENCES = {
     "RBA_X1": [
         ("inva", INV_1, {"A": "AN", "Y": "anb"}),
         ("invb", INV_1, {"A": "BN", "Y": "bnb"}),
-        ("fa1",  FA_1,  {"A": "AP", "B": "anb", "CIN": "BP", "COUT": "HOUT", "SUM": "s1"}),
-        ("fa2",  FA_1,  {"A": "s1", "B": "bnb", "CIN": "HIN", "COUT": "CP", "SUM": "sum"}),
+        ("fa1",  FA_1,  {"A": "AP", "B": "BP", "CIN": "anb", "COUT": "HOUT", "SUM": "s1"}),
+        ("fa2",  FA_1,  {"A": "HIN", "B": "bnb", "CIN": "s1", "COUT": "CP", "SUM": "sum"}),
         ("invs", INV_1, {"A": "sum", "Y": "SN"}),
     ],
 }
@@ -76,32 +78,32 @@ class BenchError(Exception):
 # ---------------------------------------------------------------------------
 
 def sequence(cell):
-    """(inputs after the step, pin that changed, side state or None) per step.
+    """(inputs after the step, pin that changed, side state) per step.
 
-    For each pin, the other inputs walk their states in Gray-code order, and
-    at each state the pin rises and falls; the walk ends with every input low.
+    The walk takes every edge of the input cube once in each direction, so
+    each input rises once and falls once from every state of the others, and
+    it starts and ends with every input low.
     """
-    state = dict.fromkeys(cell.inputs, 0)
+    pins = cell.inputs
+    unused = {state: list(range(len(pins))) for state in range(2 ** len(pins))}
+
+    # Hierholzer's circuit, the lowest free pin first
+    stack = [0]
+    circuit = []
+    while stack:
+        if unused[stack[-1]]:
+            place = unused[stack[-1]].pop(0)
+            stack.append(stack[-1] ^ (1 << place))
+        else:
+            circuit.append(stack.pop())
+    circuit.reverse()
+
     steps = []
-
-    def change(pin, level, side=None):
-        state[pin] = level
-        steps.append((dict(state), pin, side))
-
-    for pin in cell.inputs:
-        others = [name for name in cell.inputs if name != pin]
-        for count in range(2 ** len(others)):
-            gray = count ^ (count >> 1)
-            for place, name in enumerate(others):
-                level = (gray >> place) & 1
-                if state[name] != level:
-                    change(name, level)
-            side = "".join(str(state[name]) for name in others)
-            change(pin, 1, side)
-            change(pin, 0, side)
-        for name in others:
-            if state[name]:
-                change(name, 0)
+    for before, after in zip(circuit, circuit[1:]):
+        place = (before ^ after).bit_length() - 1
+        state = {pin: (after >> bit) & 1 for bit, pin in enumerate(pins)}
+        side = "".join(str(state[pin]) for pin in pins if pin != pins[place])
+        steps.append((state, pins[place], side))
     return steps
 
 
@@ -109,8 +111,6 @@ def arc_steps(cell):
     """{arc: index of the step that drives it} for every arc of study.arcs."""
     found = {}
     for index, (state, pin, side) in enumerate(sequence(cell)):
-        if side is None:
-            continue
         edge = "rise" if state[pin] else "fall"
         for arc in study.arcs(cell):
             if arc[1:4] == (pin, side, edge) and arc not in found:

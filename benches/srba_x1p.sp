@@ -8,17 +8,15 @@ vcell vpwr_cell 0 {vdd}
 vkit  vpwr_kit  0 {vdd}
 
 * ------------------------------------------------------------
-* inputs: 12 steps of 5 ns, each changing one input
+* inputs: 8 steps of 5 ns, each changing one input
 * ------------------------------------------------------------
 * 50 ps ramps from 20% to 80% of vdd, 83.33 ps from rail to rail
 va    a    0 pwl(
 + 0 0  50p 0  133.3333p {vdd}  5050p {vdd}  5133.3333p 0  15050p 0
-+ 15133.3333p {vdd}  20050p {vdd}  20133.3333p 0  40050p 0  40133.3333p {vdd}  55050p {vdd}
-+ 55133.3333p 0)
++ 15133.3333p {vdd}  30050p {vdd}  30133.3333p 0)
 vb    b    0 pwl(
-+ 0 0  10050p 0  10133.3333p {vdd}  25050p {vdd}  25133.3333p 0  30050p 0
-+ 30133.3333p {vdd}  35050p {vdd}  35133.3333p 0  45050p 0  45133.3333p {vdd}  50050p {vdd}
-+ 50133.3333p 0)
++ 0 0  10050p 0  10133.3333p {vdd}  20050p {vdd}  20133.3333p 0  25050p 0
++ 25133.3333p {vdd}  35050p {vdd}  35133.3333p 0)
 
 * ------------------------------------------------------------
 * SRBA_X1P, 5 fF on each output
@@ -38,7 +36,7 @@ ckit_sn kit_sn 0 5f
 
 .control
 set num_threads=1
-tran 20p 60000p
+tran 20p 40000p
 let half = v(vpwr_cell)[0] / 2
 
 * delays, 50% to 50%, one measure an arc and circuit
@@ -50,28 +48,28 @@ meas tran cell_cp_a_0_fall trig v(a) val=$&half fall=1 td=5000p targ v(cell_cp) 
 meas tran kit_cp_a_0_fall trig v(a) val=$&half fall=1 td=5000p targ v(kit_cp) val=$&half fall=1 td=5000p >> measures.txt
 meas tran cell_sn_a_0_fall trig v(a) val=$&half fall=1 td=5000p targ v(cell_sn) val=$&half fall=1 td=5000p >> measures.txt
 meas tran kit_sn_a_0_fall trig v(a) val=$&half fall=1 td=5000p targ v(kit_sn) val=$&half fall=1 td=5000p >> measures.txt
+meas tran cell_cp_b_0_rise trig v(b) val=$&half rise=1 td=10000p targ v(cell_cp) val=$&half rise=1 td=10000p >> measures.txt
+meas tran kit_cp_b_0_rise trig v(b) val=$&half rise=1 td=10000p targ v(kit_cp) val=$&half rise=1 td=10000p >> measures.txt
+meas tran cell_sn_b_0_rise trig v(b) val=$&half rise=1 td=10000p targ v(cell_sn) val=$&half rise=1 td=10000p >> measures.txt
+meas tran kit_sn_b_0_rise trig v(b) val=$&half rise=1 td=10000p targ v(kit_sn) val=$&half rise=1 td=10000p >> measures.txt
 meas tran cell_sn_a_1_rise trig v(a) val=$&half rise=1 td=15000p targ v(cell_sn) val=$&half fall=1 td=15000p >> measures.txt
 meas tran kit_sn_a_1_rise trig v(a) val=$&half rise=1 td=15000p targ v(kit_sn) val=$&half fall=1 td=15000p >> measures.txt
-meas tran cell_sn_a_1_fall trig v(a) val=$&half fall=1 td=20000p targ v(cell_sn) val=$&half rise=1 td=20000p >> measures.txt
-meas tran kit_sn_a_1_fall trig v(a) val=$&half fall=1 td=20000p targ v(kit_sn) val=$&half rise=1 td=20000p >> measures.txt
-meas tran cell_cp_b_0_rise trig v(b) val=$&half rise=1 td=30000p targ v(cell_cp) val=$&half rise=1 td=30000p >> measures.txt
-meas tran kit_cp_b_0_rise trig v(b) val=$&half rise=1 td=30000p targ v(kit_cp) val=$&half rise=1 td=30000p >> measures.txt
-meas tran cell_sn_b_0_rise trig v(b) val=$&half rise=1 td=30000p targ v(cell_sn) val=$&half rise=1 td=30000p >> measures.txt
-meas tran kit_sn_b_0_rise trig v(b) val=$&half rise=1 td=30000p targ v(kit_sn) val=$&half rise=1 td=30000p >> measures.txt
+meas tran cell_sn_b_1_fall trig v(b) val=$&half fall=1 td=20000p targ v(cell_sn) val=$&half rise=1 td=20000p >> measures.txt
+meas tran kit_sn_b_1_fall trig v(b) val=$&half fall=1 td=20000p targ v(kit_sn) val=$&half rise=1 td=20000p >> measures.txt
+meas tran cell_sn_b_1_rise trig v(b) val=$&half rise=1 td=25000p targ v(cell_sn) val=$&half fall=1 td=25000p >> measures.txt
+meas tran kit_sn_b_1_rise trig v(b) val=$&half rise=1 td=25000p targ v(kit_sn) val=$&half fall=1 td=25000p >> measures.txt
+meas tran cell_sn_a_1_fall trig v(a) val=$&half fall=1 td=30000p targ v(cell_sn) val=$&half rise=1 td=30000p >> measures.txt
+meas tran kit_sn_a_1_fall trig v(a) val=$&half fall=1 td=30000p targ v(kit_sn) val=$&half rise=1 td=30000p >> measures.txt
 meas tran cell_cp_b_0_fall trig v(b) val=$&half fall=1 td=35000p targ v(cell_cp) val=$&half fall=1 td=35000p >> measures.txt
 meas tran kit_cp_b_0_fall trig v(b) val=$&half fall=1 td=35000p targ v(kit_cp) val=$&half fall=1 td=35000p >> measures.txt
 meas tran cell_sn_b_0_fall trig v(b) val=$&half fall=1 td=35000p targ v(cell_sn) val=$&half fall=1 td=35000p >> measures.txt
 meas tran kit_sn_b_0_fall trig v(b) val=$&half fall=1 td=35000p targ v(kit_sn) val=$&half fall=1 td=35000p >> measures.txt
-meas tran cell_sn_b_1_rise trig v(b) val=$&half rise=1 td=45000p targ v(cell_sn) val=$&half fall=1 td=45000p >> measures.txt
-meas tran kit_sn_b_1_rise trig v(b) val=$&half rise=1 td=45000p targ v(kit_sn) val=$&half fall=1 td=45000p >> measures.txt
-meas tran cell_sn_b_1_fall trig v(b) val=$&half fall=1 td=50000p targ v(cell_sn) val=$&half rise=1 td=50000p >> measures.txt
-meas tran kit_sn_b_1_fall trig v(b) val=$&half fall=1 td=50000p targ v(kit_sn) val=$&half rise=1 td=50000p >> measures.txt
 
 * supply energy over the whole sequence
 let cell_power = -v(vpwr_cell) * i(vcell)
 let kit_power = -v(vpwr_kit) * i(vkit)
-meas tran cell_energy integ cell_power from=0 to=60000p >> measures.txt
-meas tran kit_energy integ kit_power from=0 to=60000p >> measures.txt
+meas tran cell_energy integ cell_power from=0 to=40000p >> measures.txt
+meas tran kit_energy integ kit_power from=0 to=40000p >> measures.txt
 .endc
 
 .end

@@ -1,7 +1,9 @@
 # -- test_benches.py: own bench decks and the figures read from them ---------
 
+import collections
 import contextlib
 import io
+import itertools
 import re
 import sys
 import tempfile
@@ -23,12 +25,12 @@ FIGURES = {"ratio_min":     0.8,     # A->CP pos, 100 / 125 ps
            "ratio_max":     1.2,     # B->CP pos, 120 / 100 ps
            "delay_max":     160.0,   # B->SN
            "skew":          0.25,    # B: SN 160 ps, CP 120 ps
-           "energy":        40.0,    # 480 fJ over 12 steps
+           "energy":        60.0,    # 480 fJ over 8 steps
            "kit_ratio_min": 0.5,
            "kit_ratio_max": 2.0,
            "kit_delay_max": 200.0,
            "kit_skew":      70 / 180,
-           "kit_energy":    30.0,
+           "kit_energy":    45.0,
            "delay_to_kit":  0.8,
            "energy_to_kit": 4 / 3}
 
@@ -39,6 +41,13 @@ KIT_LOGIC = {
     generate.OR2_1: lambda v: {"X": v["A"] | v["B"]},
     generate.XOR_1: lambda v: {"X": v["A"] ^ v["B"]},
 }
+
+KIT_INPUTS = ("A", "B", "CIN")
+
+# Inputs from the fastest, by the slowest delays of the extracted fa_1 at tt
+# with 50 ps ramps and 5 fF (to SUM and COUT, CIN 545 and 405 ps, B 575 and
+# 436 ps, A 609 and 468 ps).
+FASTEST = {generate.FA_1: ("CIN", "B", "A")}
 
 
 def case_lines():
@@ -130,6 +139,62 @@ class Figures(unittest.TestCase):
             self.assertEqual(list(printed), list(FIGURES))
             for name, value in FIGURES.items():
                 self.assertAlmostEqual(float(printed[name]), value, places=5)
+
+
+# ---------------------------------------------------------------------------
+# walk
+# ---------------------------------------------------------------------------
+
+class Walk(unittest.TestCase):
+
+    def test_each_directed_step_once(self):
+        for cell in (library.FA_X1, library.CMP42_X1):
+            count = len(cell.inputs)
+            steps = generate.sequence(cell)
+            with self.subTest(cell.name, check="n 2^n steps"):
+                self.assertEqual(len(steps), count * 2 ** count)
+
+            before = dict.fromkeys(cell.inputs, 0)
+            directed = collections.Counter()
+            visits = collections.Counter()
+            for index, (after, pin, side) in enumerate(steps):
+                with self.subTest(cell.name, step=index):
+                    self.assertEqual([name for name in cell.inputs if after[name] != before[name]],
+                                     [pin])
+                    self.assertEqual(side, "".join(str(after[name]) for name in cell.inputs
+                                                   if name != pin))
+                edge = "rise" if after[pin] else "fall"
+                directed[(pin, side, edge)] += 1
+                visits[tuple(after[name] for name in cell.inputs)] += 1
+                before = after
+
+            with self.subTest(cell.name, check="closed at all low"):
+                self.assertEqual(before, dict.fromkeys(cell.inputs, 0))
+            with self.subTest(cell.name, check="every pin, side state and edge once"):
+                every = {(pin, side, edge) for pin in cell.inputs
+                         for side, _ in study.sides(cell, pin) for edge in ("rise", "fall")}
+                self.assertEqual(len(every), count * 2 ** count)
+                self.assertEqual(set(directed), every)
+                self.assertEqual(set(directed.values()), {1})
+            with self.subTest(cell.name, check="every state n times"):
+                self.assertEqual(len(visits), 2 ** count)
+                self.assertEqual(set(visits.values()), {count})
+
+    def test_fixed(self):
+        for cell in library.CENTRAL:
+            with self.subTest(cell.name):
+                self.assertEqual(generate.sequence(cell), generate.sequence(cell))
+
+    def test_arc_on_its_step(self):
+        for cell in library.CENTRAL:
+            steps = generate.sequence(cell)
+            found = generate.arc_steps(cell)
+            with self.subTest(cell.name):
+                self.assertEqual(set(found), set(study.arcs(cell)))
+                for (_, pin, side, in_edge, _), index in found.items():
+                    after, changed, step_side = steps[index]
+                    self.assertEqual((changed, step_side, after[pin]),
+                                     (pin, side, int(in_edge == "rise")))
 
 
 # ---------------------------------------------------------------------------
@@ -249,7 +314,7 @@ class Decks(unittest.TestCase):
                 nets = dict(inputs)
                 for _, kit, ports in generate.REFERENCES[cell.name]:
                     given = {port: nets[net] for port, net in ports.items()
-                             if port in ("A", "B", "CIN")}
+                             if port in KIT_INPUTS}
                     for port, level in KIT_LOGIC[kit](given).items():
                         nets[ports[port]] = level
                 with self.subTest(name, inputs=inputs):
@@ -270,6 +335,48 @@ class Decks(unittest.TestCase):
                         self.assertEqual(node, f"cell_{port.lower()}")
                     else:
                         self.assertEqual(node, "0" if port in ("VGND", "VNB") else "vpwr_cell")
+
+
+# ---------------------------------------------------------------------------
+# references
+# ---------------------------------------------------------------------------
+
+def depths(cell):
+    """{net: kit cells between the cell's pins and the net} of the reference."""
+    depth = dict.fromkeys(cell.inputs, 0)
+    for _, _, ports in generate.REFERENCES[cell.name]:
+        level = 1 + max(depth[net] for port, net in ports.items() if port in KIT_INPUTS)
+        depth.update({net: level for port, net in ports.items() if port not in KIT_INPUTS})
+    return depth
+
+
+class References(unittest.TestCase):
+
+    def test_later_net_faster_pin(self):
+        for name, cell in generate.BENCHES.items():
+            depth = depths(cell)
+            for instance, kit, ports in generate.REFERENCES[cell.name]:
+                given = {port: net for port, net in ports.items() if port in KIT_INPUTS}
+                if kit not in FASTEST:
+                    with self.subTest(name, instance=instance, check="no choice of pin"):
+                        self.assertTrue(len(given) == 1
+                                        or all(net in cell.inputs for net in given.values()))
+                    continue
+                for first, second in itertools.permutations(given, 2):
+                    if depth[given[first]] > depth[given[second]]:
+                        with self.subTest(name, instance=instance, net=given[first]):
+                            self.assertLess(FASTEST[kit].index(first),
+                                            FASTEST[kit].index(second),
+                                            f"{given[first]} on {first}, "
+                                            f"{given[second]} on {second}")
+
+    def test_chained_sums_on_cin(self):
+        ports = {(cell, instance): nets for cell, reference in generate.REFERENCES.items()
+                 for instance, _, nets in reference}
+        self.assertEqual(ports[("CMP42_X1", "fa2")]["CIN"], "s1")
+        self.assertEqual(ports[("RBA_X1", "fa1")]["CIN"], "anb")
+        self.assertEqual(ports[("RBA_X1", "fa2")]["CIN"], "s1")
+        self.assertEqual(ports[("RBA_X1", "fa2")]["B"], "bnb")
 
 
 if __name__ == "__main__":

@@ -10,58 +10,59 @@
 * supply and ramps, 50 ps from 20% to 80%, 0 to 100% in 83.33 ps
 * ------------------------------------------------------------
 vdd    vpwr     0 1.8
-varise a_rise   0 pwl(0 0   0.1n 0   0.1833333n 1.8)
 vafall a_fall   0 pwl(0 1.8 0.1n 1.8 0.1833333n 0)
+vbrise b_rise   0 pwl(0 0   0.1n 0   0.1833333n 1.8)
+vbfall b_fall   0 pwl(0 1.8 0.1n 1.8 0.1833333n 0)
 vcrise cin_rise 0 pwl(0 0   0.1n 0   0.1833333n 1.8)
 vcfall cin_fall 0 pwl(0 1.8 0.1n 1.8 0.1833333n 0)
 
 * ------------------------------------------------------------
-* FA_X1 slowest arc: A falls with B CIN = 10, SUM rises
+* FA_X1 slowest arc: B falls with A CIN = 10, SUM rises
 * ------------------------------------------------------------
-*      A      B    CIN      VGND VNB VPB  VPWR COUT      SUM
-xa10f  a_fall vpwr 0        0    0   vpwr vpwr cout_a10f sum_a10f FA_X1
+*      A      B      CIN      VGND VNB VPB  VPWR COUT      SUM
+xb10f  vpwr   b_fall 0        0    0   vpwr vpwr cout_b10f sum_b10f FA_X1
 
 * ------------------------------------------------------------
-* FA_X1 A->SUM positive unate, side states (B CIN) 00 and 11
+* FA_X1 B->SUM positive unate, side states (A CIN) 00 and 11
 * ------------------------------------------------------------
-*      A      B    CIN      VGND VNB VPB  VPWR COUT      SUM
-xa00r  a_rise 0    0        0    0   vpwr vpwr cout_a00r sum_a00r FA_X1
-xa11r  a_rise vpwr vpwr     0    0   vpwr vpwr cout_a11r sum_a11r FA_X1
-xa00f  a_fall 0    0        0    0   vpwr vpwr cout_a00f sum_a00f FA_X1
-xa11f  a_fall vpwr vpwr     0    0   vpwr vpwr cout_a11f sum_a11f FA_X1
+*      A      B      CIN      VGND VNB VPB  VPWR COUT      SUM
+xb00r  0      b_rise 0        0    0   vpwr vpwr cout_b00r sum_b00r FA_X1
+xb11r  vpwr   b_rise vpwr     0    0   vpwr vpwr cout_b11r sum_b11r FA_X1
+xb00f  0      b_fall 0        0    0   vpwr vpwr cout_b00f sum_b00f FA_X1
+xb11f  vpwr   b_fall vpwr     0    0   vpwr vpwr cout_b11f sum_b11f FA_X1
 
 * ------------------------------------------------------------
 * FA_X1 CIN to SUM and COUT, every side state (A B) and edge
 * ------------------------------------------------------------
-*      A      B    CIN      VGND VNB VPB  VPWR COUT      SUM
-xc00r  0      0    cin_rise 0    0   vpwr vpwr cout_c00r sum_c00r FA_X1
-xc01r  0      vpwr cin_rise 0    0   vpwr vpwr cout_c01r sum_c01r FA_X1
-xc10r  vpwr   0    cin_rise 0    0   vpwr vpwr cout_c10r sum_c10r FA_X1
-xc11r  vpwr   vpwr cin_rise 0    0   vpwr vpwr cout_c11r sum_c11r FA_X1
-xc00f  0      0    cin_fall 0    0   vpwr vpwr cout_c00f sum_c00f FA_X1
-xc01f  0      vpwr cin_fall 0    0   vpwr vpwr cout_c01f sum_c01f FA_X1
-xc10f  vpwr   0    cin_fall 0    0   vpwr vpwr cout_c10f sum_c10f FA_X1
-xc11f  vpwr   vpwr cin_fall 0    0   vpwr vpwr cout_c11f sum_c11f FA_X1
+*      A      B      CIN      VGND VNB VPB  VPWR COUT      SUM
+xc00r  0      0      cin_rise 0    0   vpwr vpwr cout_c00r sum_c00r FA_X1
+xc01r  0      vpwr   cin_rise 0    0   vpwr vpwr cout_c01r sum_c01r FA_X1
+xc10r  vpwr   0      cin_rise 0    0   vpwr vpwr cout_c10r sum_c10r FA_X1
+xc11r  vpwr   vpwr   cin_rise 0    0   vpwr vpwr cout_c11r sum_c11r FA_X1
+xc00f  0      0      cin_fall 0    0   vpwr vpwr cout_c00f sum_c00f FA_X1
+xc01f  0      vpwr   cin_fall 0    0   vpwr vpwr cout_c01f sum_c01f FA_X1
+xc10f  vpwr   0      cin_fall 0    0   vpwr vpwr cout_c10f sum_c10f FA_X1
+xc11f  vpwr   vpwr   cin_fall 0    0   vpwr vpwr cout_c11f sum_c11f FA_X1
 
 * ------------------------------------------------------------
 * fa_1 slowest arc: A falls with B CIN = 01, SUM rises
 * ------------------------------------------------------------
-*      A      B    CIN      VGND VNB VPB  VPWR COUT      SUM
-xk01f  a_fall 0    vpwr     0    0   vpwr vpwr cout_k01f sum_k01f sky130_fd_sc_hd__fa_1
+*      A      B      CIN      VGND VNB VPB  VPWR COUT      SUM
+xk01f  a_fall 0      vpwr     0    0   vpwr vpwr cout_k01f sum_k01f sky130_fd_sc_hd__fa_1
 
 * ------------------------------------------------------------
 * 5 fF on every output, as in the bench
 * ------------------------------------------------------------
-ccout_a10f cout_a10f 0 5f
-csum_a10f  sum_a10f  0 5f
-ccout_a00r cout_a00r 0 5f
-csum_a00r  sum_a00r  0 5f
-ccout_a11r cout_a11r 0 5f
-csum_a11r  sum_a11r  0 5f
-ccout_a00f cout_a00f 0 5f
-csum_a00f  sum_a00f  0 5f
-ccout_a11f cout_a11f 0 5f
-csum_a11f  sum_a11f  0 5f
+ccout_b10f cout_b10f 0 5f
+csum_b10f  sum_b10f  0 5f
+ccout_b00r cout_b00r 0 5f
+csum_b00r  sum_b00r  0 5f
+ccout_b11r cout_b11r 0 5f
+csum_b11r  sum_b11r  0 5f
+ccout_b00f cout_b00f 0 5f
+csum_b00f  sum_b00f  0 5f
+ccout_b11f cout_b11f 0 5f
+csum_b11f  sum_b11f  0 5f
 ccout_c00r cout_c00r 0 5f
 csum_c00r  sum_c00r  0 5f
 ccout_c01r cout_c01r 0 5f
@@ -86,20 +87,20 @@ set num_threads=1
 tran 1p 1.5n
 
 * slowest arcs
-meas tran d_a10f trig v(a_fall) val=0.9 fall=1 targ v(sum_a10f) val=0.9 rise=1
+meas tran d_b10f trig v(b_fall) val=0.9 fall=1 targ v(sum_b10f) val=0.9 rise=1
 meas tran d_k01f trig v(a_fall) val=0.9 fall=1 targ v(sum_k01f) val=0.9 rise=1
-echo "ARC cell SUM A 10 fall $&d_a10f"
+echo "ARC cell SUM B 10 fall $&d_b10f"
 echo "ARC kit SUM A 01 fall $&d_k01f"
 
-* A->SUM positive unate
-meas tran d_a00r trig v(a_rise) val=0.9 rise=1 targ v(sum_a00r) val=0.9 rise=1
-meas tran d_a11r trig v(a_rise) val=0.9 rise=1 targ v(sum_a11r) val=0.9 rise=1
-meas tran d_a00f trig v(a_fall) val=0.9 fall=1 targ v(sum_a00f) val=0.9 fall=1
-meas tran d_a11f trig v(a_fall) val=0.9 fall=1 targ v(sum_a11f) val=0.9 fall=1
-echo "ARC cell SUM A 00 rise $&d_a00r"
-echo "ARC cell SUM A 11 rise $&d_a11r"
-echo "ARC cell SUM A 00 fall $&d_a00f"
-echo "ARC cell SUM A 11 fall $&d_a11f"
+* B->SUM positive unate
+meas tran d_b00r trig v(b_rise) val=0.9 rise=1 targ v(sum_b00r) val=0.9 rise=1
+meas tran d_b11r trig v(b_rise) val=0.9 rise=1 targ v(sum_b11r) val=0.9 rise=1
+meas tran d_b00f trig v(b_fall) val=0.9 fall=1 targ v(sum_b00f) val=0.9 fall=1
+meas tran d_b11f trig v(b_fall) val=0.9 fall=1 targ v(sum_b11f) val=0.9 fall=1
+echo "ARC cell SUM B 00 rise $&d_b00r"
+echo "ARC cell SUM B 11 rise $&d_b11r"
+echo "ARC cell SUM B 00 fall $&d_b00f"
+echo "ARC cell SUM B 11 fall $&d_b11f"
 
 * CIN to SUM
 meas tran s_c00r trig v(cin_rise) val=0.9 rise=1 targ v(sum_c00r) val=0.9 rise=1
