@@ -828,17 +828,48 @@ Each central cell has its own bench under benches/, which signoff runs on
 the extracted netlist at tt_025C_1v80 and ss_100C_1v60. The decks are written
 by benches/generate.py (``make benches``) from the cells' pins and equations.
 Each input is driven by a straight ramp of 50 ps from 20% to 80% of the
-supply, and each output is loaded with 5 fF. The inputs follow one sequence
-of 5 ns steps, each changing one input. For each input in turn, the other
-inputs walk their states in Gray-code order, and at each state the input
-rises and falls. Every input therefore toggles from every state of the
-others, and every arc is measured at every side state, from 50% of the input
-to 50% of the output.
+supply, and each output is loaded with 5 fF. The inputs follow one closed
+walk of 5 ns steps, each changing one input, that starts and ends with
+every input low. The walk takes every edge of the input cube once in each
+direction, so each input rises once and falls once from every state of the
+others, and a cell of n inputs has n 2^n steps (24 for FA_X1, 8 for
+SRBA_X1P and 160 for CMP42_X1 and RBA_X1). Every arc is therefore measured
+once at every side state, from 50% of the input to 50% of the output.
 
 The same deck simulates the kit reference of Section 1 under the same
 conditions and on its own supply, from the netlists that
-``signoff extract`` writes for the kit cells, joined as the cell's equations
-join them. benches/figures.py forms the figures below for both circuits.
+``signoff extract`` writes for the kit cells. Where the reference is
+several kit cells, they are joined as the cell's equations join them, and
+a net formed inside the reference drives the fastest free input of its kit
+cell, the latest net first. On fa_1, extracted and at tt with the same
+ramps and load, CIN is the fastest input (545 ps to SUM and 405 ps to COUT
+at its slowest), then B (575 and 436 ps) and then A (609 and 468 ps). The
+references and their joins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Cell
+     - Reference
+     - Join
+   * - FA_X1
+     - fa_1
+     - none, every input is a pin of the cell
+   * - CMP42_X1
+     - two fa_1
+     - X1, X2 and X3 on the first fa_1, whose SUM (s1) drives the second
+       fa_1's CIN, with X4 on its B and the cell's CIN on its A
+   * - SRBA_X1P
+     - xor2_1 beside or2_1
+     - none, both take A and B
+   * - RBA_X1
+     - two fa_1 and three inv_1
+     - AN inverted into the first fa_1's CIN, with AP and BP on A and B.
+       s1 drives the second fa_1's CIN, BN inverted drives its B and HIN
+       its A. Its SUM is inverted into SN
+
+benches/figures.py forms the figures below for both circuits.
 
 .. list-table::
    :header-rows: 1
@@ -855,7 +886,7 @@ join them. benches/figures.py forms the figures below for both circuits.
    * - delay_max
      - slowest arc (ps)
    * - energy
-     - supply energy over the sequence for each step (fJ)
+     - supply energy over the walk for each step (fJ)
    * - delay_to_kit, energy_to_kit
      - the cell's delay_max and energy over those of its kit reference
 
@@ -863,9 +894,10 @@ join them. benches/figures.py forms the figures below for both circuits.
 ~~~~~~~~~~~
 
 The figures below are those of ``signoff run signoff/arith.toml``
-(signoff 1.6c) on the layouts of this landing. Every binding row of the
-specification (ratio within 0.75 to 1.33 and skew within the limit of
-Section 6.3) is met by the four cells at both corners.
+(signoff 1.6c) on the layouts and decks of this landing. Every binding row
+of the specification (ratio within 0.75 to 1.33 and skew within the limit
+of Section 6.3) is met by the four cells at both corners. The join of the
+reference is named beside each delay_to_kit.
 
 .. list-table::
    :header-rows: 1
@@ -875,89 +907,100 @@ Section 6.3) is met by the four cells at both corners.
      - Ratio
      - Skew (limit)
      - delay_max (ps), kit
-     - delay_to_kit
+     - delay_to_kit (join)
      - Energy (fJ), kit
      - energy_to_kit
    * - FA_X1
      - tt_025C_1v80
-     - 0.887 to 1.026
-     - 0.417 (0.60)
-     - 516, 606
-     - 0.85
-     - 42.8, 32.7
+     - 0.877 to 1.048
+     - 0.412 (0.60)
+     - 537, 606
+     - 0.89 (fa_1 alone)
+     - 42.9, 32.8
      - 1.31
    * - FA_X1
      - ss_100C_1v60
-     - 0.938 to 1.147
-     - 0.396 (0.60)
-     - 849, 1049
-     - 0.81
-     - 34.2, 26.0
+     - 0.964 to 1.147
+     - 0.384 (0.60)
+     - 854, 1049
+     - 0.81 (fa_1 alone)
+     - 34.3, 26.1
      - 1.32
    * - CMP42_X1
      - tt_025C_1v80
-     - 0.889 to 1.038
-     - 0.387 (0.50)
-     - 1064, 1145
-     - 0.93
-     - 76.2, 57.9
-     - 1.32
+     - 0.883 to 1.039
+     - 0.405 (0.50)
+     - 1078, 1066
+     - 1.01 (s1 into CIN)
+     - 72.2, 52.0
+     - 1.39
    * - CMP42_X1
      - ss_100C_1v60
-     - 0.936 to 1.147
+     - 0.957 to 1.147
      - 0.378 (0.50)
-     - 1744, 1990
-     - 0.88
-     - 60.8, 45.9
-     - 1.33
+     - 1758, 1855
+     - 0.95 (s1 into CIN)
+     - 57.6, 41.2
+     - 1.40
    * - SRBA_X1P
      - tt_025C_1v80
-     - 0.896 to 1.100
+     - 0.896 to 1.152
      - 0.051 (0.25)
      - 311, 259
-     - 1.20
-     - 34.5, 32.3
-     - 1.07
+     - 1.20 (no inner net)
+     - 31.0, 28.6
+     - 1.09
    * - SRBA_X1P
      - ss_100C_1v60
-     - 0.921 to 1.060
+     - 0.937 to 1.060
      - 0.054 (0.25)
      - 497, 438
-     - 1.13
-     - 27.7, 26.1
-     - 1.06
+     - 1.13 (no inner net)
+     - 25.0, 23.1
+     - 1.08
    * - RBA_X1
      - tt_025C_1v80
-     - 0.973 to 1.122
-     - 0.057 (0.50)
-     - 1095, 1194
-     - 0.92
-     - 72.9, 68.7
-     - 1.06
+     - 0.971 to 1.169
+     - 0.040 (0.50)
+     - 1103, 1105
+     - 1.00 (anb and s1 into CIN)
+     - 70.4, 63.5
+     - 1.11
    * - RBA_X1
      - ss_100C_1v60
-     - 0.913 to 1.161
-     - 0.029 (0.50)
-     - 1796, 2062
-     - 0.87
-     - 58.1, 54.4
-     - 1.07
+     - 0.931 to 1.160
+     - 0.010 (0.50)
+     - 1766, 1918
+     - 0.92 (anb and s1 into CIN)
+     - 56.1, 50.4
+     - 1.11
 
 The ratios of the kit references on the same benches run from 0.37 to 1.45
-(fa_1), 0.37 to 1.32 (two fa_1), 0.38 to 2.47 (xor2_1 and or2_1) and 0.40
+(fa_1), 0.37 to 1.45 (two fa_1), 0.38 to 2.47 (xor2_1 and or2_1) and 0.40
 to 2.66 (two fa_1 and three inv_1) over both corners. Every arith cell lies
-inside the specification's aim of 0.85 to 1.18. FA_X1, CMP42_X1 and RBA_X1
-are faster than their references, and SRBA_X1P is 13% to 20% slower than
-xor2_1 beside or2_1. Every cell draws more energy than its reference, 6% to
-7% more for SRBA_X1P and RBA_X1 and 31% to 33% more for FA_X1 and CMP42_X1,
-whose stage nfets carry the longer channel of Section 2.4. The skews of
-FA_X1 and CMP42_X1 meet their limits but not the aims of 0.30 and 0.25.
-These misses of the stretch rows are printed by signoff and gate nothing.
+inside the specification's aim of 0.85 to 1.18. FA_X1 is 11% to 19%
+faster than fa_1. CMP42_X1 and RBA_X1 match their references at tt (1.01
+and 1.00) and are 5% and 8% faster at ss, and SRBA_X1P is 13% to 20% slower
+than xor2_1 beside or2_1. Every cell draws more energy than its reference,
+8% to 11% more for SRBA_X1P and RBA_X1 and 31% to 40% more for FA_X1 and
+CMP42_X1, whose stage nfets carry the longer channel of Section 2.4. The
+skews of FA_X1 and CMP42_X1 meet their limits but not the aims of 0.30 and
+0.25. These misses of the stretch rows are printed by signoff and gate
+nothing.
+
+Before this landing the references of CMP42_X1 and RBA_X1 fed s1 into the
+second fa_1's A, and the benches walked the other inputs in Gray-code
+order for each input in turn, with extra steps between. On those benches
+the references' slowest arcs were 79 ps (tt) and 135 ps (ss) longer for
+CMP42_X1 and 89 ps and 144 ps longer for RBA_X1, and delay_to_kit read
+0.93 and 0.88 for CMP42_X1 and 0.92 and 0.87 for RBA_X1. The change of
+walk alone moved the cells' own slowest arcs by up to 21 ps.
 
 Extraction slows the cells and the references alike. FA_X1's slowest arc
-is 516 ps on the bench against 365 ps on the schematic in Section 2.4, and
-RBA_X1's slowest arc, AN to SN, is 1095 ps against 767 ps, because SN is
-driven by the sum stage through the cell's own wiring.
+(B falling at A CIN = 10, SUM rising) is 537 ps on the bench against 365 ps
+on the schematic in Section 2.4, and RBA_X1's slowest arc, AN to SN, is
+1103 ps against 767 ps, because SN is driven by the sum stage through the
+cell's own wiring.
 
 6.3 Checks of the bench figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -966,11 +1009,11 @@ Each kind of bench figure is compared with a second simulation of FA_X1 at
 tt_025C_1v80 by tests/test_bench_second_sim.py. Delays, the ratio and the
 skew come from a hand-written deck of plain transients from the DC state
 (tests/cases/fa_x1_bench_tt.sp) on the same extracted netlists. The energy
-is the C V² of the 5 fF loads over the output rises of the sequence, 27 of
-them, counted from the equations, plus the internal energy from a second run
-of the bench with its loads removed, which integrates the supply charge
-rather than the power. The loads take 437.4 fJ over the sequence, and the
-internal energy is 1092.7 fJ for FA_X1 and 731.5 fJ for fa_1. The figures
+is the C V² of the 5 fF loads over the output rises of the walk, 18 of
+them, counted from the equations, plus the internal energy from a second
+run of the bench with its loads removed, which integrates the supply charge
+rather than the power. The loads take 291.6 fJ over the walk, and the
+internal energy is 730.0 fJ for FA_X1 and 488.9 fJ for fa_1. The figures
 below were read from that test's run on this landing, and the test requires
 each pair to agree within 3%.
 
@@ -980,26 +1023,29 @@ each pair to agree within 3%.
    * - Figure
      - Second simulation
      - Bench
-   * - delay_max (A falls at B CIN = 10, SUM rises), ps
-     - 519.7
-     - 515.6
-   * - ratio of A to SUM, positive unate
-     - 0.883
-     - 0.888
+   * - delay_max (B falls at A CIN = 10, SUM rises), ps
+     - 526.8
+     - 536.7
+   * - ratio of B to SUM, positive unate
+     - 0.886
+     - 0.877
    * - skew of CIN over its 12 arcs
      - 0.425
-     - 0.417
+     - 0.412
    * - fa_1 slowest arc (A falls at B CIN = 01), ps
      - 609.0
      - 605.6
    * - energy of FA_X1, fJ a step
-     - 42.50
-     - 42.82
+     - 42.57
+     - 42.89
    * - energy of fa_1, fJ a step
-     - 32.47
-     - 32.73
+     - 32.52
+     - 32.79
 
 Single arcs differ by up to 9% between the bench and a transient from the DC
-state, because nodes inside the mirror stacks keep the charge of the
-sequence's earlier steps. The compared figures are the slowest ones, which
-agree within 2%.
+state, because nodes inside the mirror stacks keep the charge of the walk's
+earlier steps. Every compared figure but the skew agrees within 2.4%. The
+skew lies 3.1% apart, past the test's 3%, because the walk measures CIN
+falling 5 ns after CIN rose (484 ps) where the transient starts from DC
+(509 ps). The test stays in and is expected to fail, and the case is listed
+in signoff/pending as miss:fa_x1_bench_skew_second_sim.
