@@ -82,30 +82,30 @@ lint: $(APLINT) $(GDS)
 	$(APLINT) check --spec spec/arith.toml $(GDS:%=--gds %) $(CELLS:%=--lef lef/%.lef) \
 	    --report build/aplint/arith.json --lyrdb build/aplint/arith.lyrdb
 
-# the kit's own cells, listed and not gated; the summaries are committed
+# the kit's own cells, listed and not gated; the summaries are committed.
+# kit_list: name, make target, aplint inputs, what the header calls them
 KIT_HDLL := $(PDK_ROOT)/sky130_fd_sc_hdll
 
-kit-list: $(APLINT)
+define kit_list
 	mkdir -p build/aplint
-	$(APLINT) check --list --spec spec/arith.toml --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds \
-	    --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef --lef $(KIT_LIB)/lef/sky130_ef_sc_hd.lef \
-	    --report build/aplint/kit.json > build/aplint/kit_list_full.txt
-	{ echo "# kit_list.txt: written by make kit-list, which runs aplint check --list"; \
-	  echo "# --spec spec/arith.toml over the GDS of sky130_fd_sc_hd in \$$PDK_ROOT and"; \
-	  echo "# its two LEFs, sky130_fd_sc_hd.lef and sky130_ef_sc_hd.lef"; \
-	  sed -n '/^[0-9]* cells, /,$$p' build/aplint/kit_list_full.txt; } > build/aplint/kit_list.txt
-	cat build/aplint/kit_list.txt
+	$(APLINT) check --list --spec spec/arith.toml $(3) \
+	    --report build/aplint/$(1).json > build/aplint/$(1)_full.txt
+	{ echo "# $(1).txt: written by make $(2), which runs aplint check --list"; \
+	  echo "# --spec spec/arith.toml over $(strip $(4))"; \
+	  sed -n '/^[0-9]* cells, /,$$p' build/aplint/$(1)_full.txt; } > build/aplint/$(1).txt
+	cat build/aplint/$(1).txt
+endef
+
+kit-list: $(APLINT)
+	$(call kit_list,kit_list,kit-list,\
+	    --gds $(KIT_LIB)/gds/sky130_fd_sc_hd.gds --lef $(KIT_LIB)/lef/sky130_fd_sc_hd.lef \
+	    --lef $(KIT_LIB)/lef/sky130_ef_sc_hd.lef,\
+	    sky130_fd_sc_hd: its GDS with the fd and ef LEFs)
 
 kit-list-hdll: $(APLINT)
-	mkdir -p build/aplint
-	$(APLINT) check --list --spec spec/arith.toml --gds $(KIT_HDLL)/gds/sky130_fd_sc_hdll.gds \
-	    --lef $(KIT_HDLL)/lef/sky130_fd_sc_hdll_merged.lef \
-	    --report build/aplint/kit_hdll.json > build/aplint/kit_list_hdll_full.txt
-	{ echo "# kit_list_hdll.txt: written by make kit-list-hdll, which runs aplint check"; \
-	  echo "# --list --spec spec/arith.toml over the GDS and merged LEF of"; \
-	  echo "# sky130_fd_sc_hdll in \$$PDK_ROOT, with the hd technology LEF"; \
-	  sed -n '/^[0-9]* cells, /,$$p' build/aplint/kit_list_hdll_full.txt; } > build/aplint/kit_list_hdll.txt
-	cat build/aplint/kit_list_hdll.txt
+	$(call kit_list,kit_list_hdll,kit-list-hdll,\
+	    --gds $(KIT_HDLL)/gds/sky130_fd_sc_hdll.gds --lef $(KIT_HDLL)/lef/sky130_fd_sc_hdll_merged.lef,\
+	    sky130_fd_sc_hdll: its GDS and merged LEF on the hd technology LEF)
 
 # ------------------------------------------------------------
 # Design studies

@@ -185,18 +185,7 @@ impl Layout {
         for element in &s.elems {
             match element {
                 GdsElement::GdsBoundary(b) => {
-                    let mut pts: Vec<(i64, i64)> = b.xy.iter().map(|p| self.point(p, &at)).collect();
-                    if pts.len() > 1 && pts.first() == pts.last() {
-                        pts.pop();
-                    }
-                    let layer = (b.layer, b.datatype);
-                    match polygon_rects(&pts) {
-                        Ok(rects) => cell.shapes.push(Shape { layer, vertices: pts, rects }),
-                        Err(e) => {
-                            cell.problems.push((format!("a polygon on {}/{} is not Manhattan", layer.0, layer.1), e.x, e.y));
-                            cell.shapes.push(Shape { layer, vertices: pts, rects: Vec::new() });
-                        }
-                    }
+                    self.outline(&b.xy, (b.layer, b.datatype), "a polygon", "is not Manhattan", &at, cell);
                 }
                 GdsElement::GdsPath(p) => {
                     let pts: Vec<(i64, i64)> = p.xy.iter().map(|q| self.point(q, &at)).collect();
@@ -262,18 +251,7 @@ impl Layout {
                 }
                 // KLayout and Magic read a BOX as a rectangle on its layer and box type
                 GdsElement::GdsBox(b) => {
-                    let mut pts: Vec<(i64, i64)> = b.xy.iter().map(|p| self.point(p, &at)).collect();
-                    if pts.first() == pts.last() {
-                        pts.pop();
-                    }
-                    let layer = (b.layer, b.boxtype);
-                    match polygon_rects(&pts) {
-                        Ok(rects) => cell.shapes.push(Shape { layer, vertices: pts, rects }),
-                        Err(e) => {
-                            cell.problems.push((format!("a BOX on {}/{} is not a rectangle", layer.0, layer.1), e.x, e.y));
-                            cell.shapes.push(Shape { layer, vertices: pts, rects: Vec::new() });
-                        }
-                    }
+                    self.outline(&b.xy, (b.layer, b.boxtype), "a BOX", "is not a rectangle", &at, cell);
                 }
                 GdsElement::GdsNode(n) => {
                     let (x, y) = n.xy.first().map(|p| self.point(p, &at)).unwrap_or((at.dx, at.dy));
@@ -283,6 +261,21 @@ impl Layout {
         }
         stack.pop();
         Ok(())
+    }
+
+    // a closed outline as rectangles, or its vertices and a problem
+    fn outline(&self, xy: &[gds21::GdsPoint], layer: GdsLayer, what: &str, fault: &str, at: &Place, cell: &mut GdsCell) {
+        let mut pts: Vec<(i64, i64)> = xy.iter().map(|p| self.point(p, at)).collect();
+        if pts.len() > 1 && pts.first() == pts.last() {
+            pts.pop();
+        }
+        match polygon_rects(&pts) {
+            Ok(rects) => cell.shapes.push(Shape { layer, vertices: pts, rects }),
+            Err(e) => {
+                cell.problems.push((format!("{} on {}/{} {}", what, layer.0, layer.1, fault), e.x, e.y));
+                cell.shapes.push(Shape { layer, vertices: pts, rects: Vec::new() });
+            }
+        }
     }
 
     // a reference's mirror and turn, or None (and a problem) for a turn

@@ -181,38 +181,34 @@ fn scratch_file(tag: &str, text: &str) -> PathBuf {
     path
 }
 
-fn fa_x1_lef_with(tag: &str, old: &str, new: &str) -> PathBuf {
-    let (_, lef) = fa_x1();
+// FA_X1 with one edit of its committed LEF fails the lef check with a
+// finding of the kind that holds the text
+fn fa_x1_fails_with(tag: &str, old: &str, new: &str, kind: &str, says: &str) {
+    let (gds, lef) = fa_x1();
     let text = std::fs::read_to_string(lef).unwrap();
     assert!(text.contains(old), "lef/FA_X1.lef has no {:?}", old);
-    scratch_file(tag, &text.replacen(old, new, 1))
-}
-
-fn findings(json: &Value, cell: &str, name: &str) -> Vec<String> {
-    check(json, cell, name)["findings"].as_array().unwrap().iter().map(|f| format!("{}: {}", f["kind"], f["cause"])).collect()
+    let edited = scratch_file(tag, &text.replacen(old, new, 1));
+    let (code, json) = report(tag, &gds, &edited, &["--only", "lef"]);
+    let _ = std::fs::remove_file(&edited);
+    assert_eq!(code, 1, "{}", json);
+    let found: Vec<String> = check(&json, "FA_X1", "lef")["findings"]
+        .as_array()
+        .unwrap()
+        .iter()
+        .map(|f| format!("{}: {}", f["kind"].as_str().unwrap(), f["cause"].as_str().unwrap()))
+        .collect();
+    assert!(found.iter().any(|f| f.starts_with(kind) && f.contains(says)), "{:?}", found);
 }
 
 // SUM's LEF pin cut to its lower rectangle leaves its 1.8 um column bare
 #[test]
 fn fa_x1_with_sum_cut_to_one_rectangle_fails() {
-    let (gds, _) = fa_x1();
-    let lef = fa_x1_lef_with("sum-cut", "        RECT 11.345 0.620 11.515 2.415 ;\n", "");
-    let (code, json) = report("sum-cut", &gds, &lef, &["--only", "lef"]);
-    let _ = std::fs::remove_file(&lef);
-    assert_eq!(code, 1, "{}", json);
-    let found = findings(&json, "FA_X1", "lef");
-    assert!(found.iter().any(|f| f.contains("pin_metal_bare") && f.contains("pin SUM's li1 metal")), "{:?}", found);
+    fa_x1_fails_with("sum-cut", "        RECT 11.345 0.620 11.515 2.415 ;\n", "", "pin_metal_bare", "pin SUM's li1 metal");
 }
 
 #[test]
 fn fa_x1_with_a_foreign_offset_fails() {
-    let (gds, _) = fa_x1();
-    let lef = fa_x1_lef_with("foreign", "FOREIGN FA_X1 ;", "FOREIGN FA_X1 0.460 0.000 ;");
-    let (code, json) = report("foreign", &gds, &lef, &[]);
-    let _ = std::fs::remove_file(&lef);
-    assert_eq!(code, 1, "{}", json);
-    let found = findings(&json, "FA_X1", "lef");
-    assert!(found.iter().any(|f| f.contains("outline") && f.contains("(0.4600, 0.0000) to (12.8800, 2.7200)")), "{:?}", found);
+    fa_x1_fails_with("foreign", "FOREIGN FA_X1 ;", "FOREIGN FA_X1 0.460 0.000 ;", "outline", "(0.4600, 0.0000) to (12.8800, 2.7200)");
 }
 
 // FA_X1 and CMP42_X1 in one GDS, with FA_X1's LEF only
