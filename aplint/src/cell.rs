@@ -105,8 +105,13 @@ pub struct Outcome {
 
 impl Outcome {
     pub fn find(&mut self, cell: &Cell, check: &str, kind: &str, at: (i64, i64), cause: impl Into<String>) {
+        self.find_in(&cell.name, check, kind, at, cause);
+    }
+
+    // a finding of a structure that has no cell of its own
+    pub fn find_in(&mut self, name: &str, check: &str, kind: &str, at: (i64, i64), cause: impl Into<String>) {
         self.findings.push(Finding {
-            cell: cell.name.clone(),
+            cell: name.to_string(),
             check: check.to_string(),
             kind: kind.to_string(),
             cause: cause.into(),

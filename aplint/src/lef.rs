@@ -39,6 +39,11 @@ pub struct LefFile {
 }
 
 impl Macro {
+    // the centre of SIZE, in the macro's coordinates
+    pub fn centre(&self) -> Option<(i64, i64)> {
+        self.size.map(|(w, h)| (w / 2 - self.origin.0, h / 2 - self.origin.1))
+    }
+
     pub fn pin(&self, name: &str) -> Option<&Pin> {
         self.pins.iter().find(|p| p.name == name)
     }

@@ -44,6 +44,25 @@ fn kit_file(given: &Option<PathBuf>, spec: &spec::Spec, relative: &str) -> Input
     }
 }
 
+// a cell's verdict from its checks' outcomes, counting findings by kind
+fn verdict(name: &str, outcomes: Vec<(&str, cell::Outcome)>, by_kind: &mut BTreeMap<String, usize>) -> CellVerdict {
+    let mut results = Vec::new();
+    for (check, outcome) in outcomes {
+        for f in &outcome.findings {
+            *by_kind.entry(format!("{}:{}", f.check, f.kind)).or_insert(0) += 1;
+        }
+        let verdict = if outcome.findings.is_empty() { "pass" } else { "fail" };
+        results.push(CheckVerdict {
+            check: check.to_string(),
+            verdict: verdict.to_string(),
+            findings: outcome.findings,
+            figures: outcome.figures,
+        });
+    }
+    let pass = results.iter().all(|r| r.verdict == "pass");
+    CellVerdict { cell: name.to_string(), verdict: if pass { "pass" } else { "fail" }.to_string(), checks: results }
+}
+
 fn file_name(path: &std::path::Path) -> String {
     path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_else(|| path.display().to_string())
 }
@@ -115,48 +134,20 @@ pub fn run(options: &Options) -> Input<Report> {
     let mut verdicts = Vec::new();
     let mut by_kind: BTreeMap<String, usize> = BTreeMap::new();
     for c in &cells {
-        let mut results = Vec::new();
-        for check in &checks {
-            let outcome = check.run(c, &ctx);
-            for f in &outcome.findings {
-                *by_kind.entry(format!("{}:{}", f.check, f.kind)).or_insert(0) += 1;
-            }
-            let verdict = if outcome.findings.is_empty() { "pass" } else { "fail" };
-            results.push(CheckVerdict {
-                check: check.name().to_string(),
-                verdict: verdict.to_string(),
-                findings: outcome.findings,
-                figures: outcome.figures,
-            });
-        }
-        let pass = results.iter().all(|r| r.verdict == "pass");
-        verdicts.push(CellVerdict {
-            cell: c.name.clone(),
-            verdict: if pass { "pass" } else { "fail" }.to_string(),
-            checks: results,
-        });
+        let outcomes = checks.iter().map(|check| (check.name(), check.run(c, &ctx))).collect();
+        verdicts.push(verdict(&c.name, outcomes, &mut by_kind));
     }
     for (name, path) in &unnamed {
-        let mut results = Vec::new();
-        for check in &checks {
-            let finding = cell::Finding {
-                cell: name.clone(),
-                check: check.name().to_string(),
-                kind: "no_macro".to_string(),
-                cause: format!("top structure {} of {} has no LEF macro, so it is not judged", name, file_name(path)),
-                x_um: 0.0,
-                y_um: 0.0,
-                area_um: None,
-            };
-            *by_kind.entry(format!("{}:no_macro", check.name())).or_insert(0) += 1;
-            results.push(CheckVerdict {
-                check: check.name().to_string(),
-                verdict: "fail".to_string(),
-                findings: vec![finding],
-                figures: BTreeMap::new(),
-            });
-        }
-        verdicts.push(CellVerdict { cell: name.clone(), verdict: "fail".to_string(), checks: results });
+        let cause = format!("top structure {} of {} has no LEF macro, so it is not judged", name, file_name(path));
+        let outcomes = checks
+            .iter()
+            .map(|check| {
+                let mut outcome = cell::Outcome::default();
+                outcome.find_in(name, check.name(), "no_macro", (0, 0), cause.clone());
+                (check.name(), outcome)
+            })
+            .collect();
+        verdicts.push(verdict(name, outcomes, &mut by_kind));
     }
     let passed = verdicts.iter().filter(|v| v.verdict == "pass").count();
     Ok(Report {

@@ -154,7 +154,7 @@ impl Check for Grid {
                 Some(l) => l,
                 None => {
                     let all: Vec<Rect> = pin.shapes.iter().map(|(_, r)| *r).collect();
-                    let at = Rect::bounding(&all).map(|b| b.centre()).unwrap_or((width / 2 - lef.origin.0, height / 2 - lef.origin.1));
+                    let at = Rect::bounding(&all).map(|b| b.centre()).or(lef.centre()).unwrap_or((0, 0));
                     let taken = if pin.use_given { "" } else { " (the LEF gives it no USE, so it is taken as a signal pin)" };
                     out.find(cell, NAME, "pin_layer", at, format!("pin {} has no shape on a routing layer{}", pin.name, taken));
                     continue;

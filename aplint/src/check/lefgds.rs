@@ -60,7 +60,7 @@ impl Check for LefGds {
         }
 
         // every pin with a port
-        let centre = lef.size.map(|(w, h)| (w / 2 - lef.origin.0, h / 2 - lef.origin.1)).unwrap_or((0, 0));
+        let centre = lef.centre().unwrap_or((0, 0));
         for pin in lef.pins.iter().filter(|p| p.shapes.is_empty()) {
             let role = if pin.supply { "supply" } else { "signal" };
             out.find(cell, NAME, "pin_without_port", centre, format!("{} pin {} has no PORT geometry", role, pin.name));
