@@ -1,6 +1,18 @@
-# -- library.py: the central arith cells, their pins and equations -----------
+# -- library.py: the central arith cells, read from library.toml ------------
+
+import tomllib
+from pathlib import Path
 
 from study import Cell
+
+TOML = Path(__file__).with_name("library.toml")
+
+# operators from the loosest; ! binds tighter than all of them
+BINARY = (("|", lambda a, b: a | b), ("&", lambda a, b: a & b), ("^", lambda a, b: a ^ b))
+
+
+class LibraryError(Exception):
+    pass
 
 
 def maj(*bits):
@@ -8,48 +20,105 @@ def maj(*bits):
 
 
 # ---------------------------------------------------------------------------
-# equations
+# function expressions
 # ---------------------------------------------------------------------------
 
-def add(v):
-    return {"COUT": maj(v["A"], v["B"], v["CIN"]),
-            "SUM":  v["A"] ^ v["B"] ^ v["CIN"]}
+def joined(apply, left, right):
+    return lambda v: apply(left(v), right(v))
 
 
-def compress(v):
-    t = v["X1"] ^ v["X2"] ^ v["X3"] ^ v["X4"]
-    return {"COUT":  maj(v["X1"], v["X2"], v["X3"]),
-            "SUM":   t ^ v["CIN"],
-            "CARRY": v["CIN"] if t else v["X4"]}
+def parse(text, inputs, where):
+    """A function of {input: bit} from an expression in ! ^ & | and parentheses."""
+    pos = 0
 
+    def fail(what):
+        raise LibraryError(f"{where}: {what} at column {pos + 1} of {text!r}")
 
-def digit(v):
-    t = v["AP"] ^ v["AN"] ^ v["BP"] ^ v["BN"]
-    return {"HOUT": maj(v["AP"], 1 - v["AN"], v["BP"]),
-            "SN":   1 - (t ^ v["HIN"]),
-            "CP":   v["HIN"] if t else 1 - v["BN"]}
+    def peek():
+        nonlocal pos
+        while pos < len(text) and text[pos] == " ":
+            pos += 1
+        return text[pos:pos + 1]
 
+    def binary(level):
+        nonlocal pos
+        if level == len(BINARY):
+            return unary()
+        op, apply = BINARY[level]
+        left = binary(level + 1)
+        while peek() == op:
+            pos += 1
+            left = joined(apply, left, binary(level + 1))
+        return left
 
-def simple_digit(v):
-    return {"SN": v["A"] ^ v["B"], "CP": v["A"] | v["B"]}
+    def unary():
+        nonlocal pos
+        char = peek()
+        if char == "!":
+            pos += 1
+            operand = unary()
+            return lambda v: 1 - operand(v)
+        if char == "(":
+            pos += 1
+            inner = binary(0)
+            if peek() != ")":
+                fail("')' expected")
+            pos += 1
+            return inner
+        if not (char.isalpha() or char == "_"):
+            fail(f"unexpected {char!r}" if char else "operand expected")
+        start = pos
+        while pos < len(text) and (text[pos].isalnum() or text[pos] == "_"):
+            pos += 1
+        name = text[start:pos]
+        if name not in inputs:
+            pos = start
+            fail(f"unknown input {name!r}")
+        return lambda v: v[name]
+
+    function = binary(0)
+    if peek():
+        fail(f"unexpected {peek()!r}")
+    return function
 
 
 # ---------------------------------------------------------------------------
 # cells
 # ---------------------------------------------------------------------------
 
-FA_X1 = Cell("FA_X1", inputs=("A", "B", "CIN"), outputs=("COUT", "SUM"),
-             function=add, skew_pair=("SUM", "COUT"), skew_limit=0.60)
+def read_cell(entry):
+    name = entry["name"]
+    seen = {}
+    for side in ("inputs", "outputs"):
+        for index, pin in enumerate(entry[side]):
+            if pin in seen:
+                raise LibraryError(f"{name}.{pin}: pin listed twice, {seen[pin]} and {side}[{index}]")
+            seen[pin] = f"{side}[{index}]"
+    written = entry["function"]
+    for output in written:
+        if output not in entry["outputs"]:
+            raise LibraryError(f"{name}.{output}: function of an output not listed")
+    for output in entry["outputs"]:
+        if output not in written:
+            raise LibraryError(f"{name}.{output}: output without a function")
+    for output in entry["skew"]["pair"]:
+        if output not in entry["outputs"]:
+            raise LibraryError(f"{name}.{output}: skew pair names an output not listed")
+    functions = {output: parse(written[output], entry["inputs"], f"{name}.{output}")
+                 for output in entry["outputs"]}
+    return Cell(name, inputs=entry["inputs"], outputs=entry["outputs"],
+                function=lambda v: {output: f(v) for output, f in functions.items()},
+                skew_pair=entry["skew"]["pair"], skew_limit=entry["skew"]["limit"])
 
-CMP42_X1 = Cell("CMP42_X1", inputs=("X1", "X2", "X3", "X4", "CIN"),
-                outputs=("CARRY", "COUT", "SUM"), function=compress,
-                skew_pair=("SUM", "CARRY"), skew_limit=0.50)
 
-RBA_X1 = Cell("RBA_X1", inputs=("AP", "AN", "BP", "BN", "HIN"),
-              outputs=("CP", "HOUT", "SN"), function=digit,
-              skew_pair=("SN", "CP"), skew_limit=0.50)
+def load(path=TOML):
+    with open(path, "rb") as file:
+        return tuple(read_cell(entry) for entry in tomllib.load(file)["cell"])
 
-SRBA_X1P = Cell("SRBA_X1P", inputs=("A", "B"), outputs=("CP", "SN"),
-                function=simple_digit, skew_pair=("SN", "CP"), skew_limit=0.25)
 
-CENTRAL = (FA_X1, CMP42_X1, SRBA_X1P, RBA_X1)
+CENTRAL  = load()
+CELLS    = {cell.name: cell for cell in CENTRAL}
+FA_X1    = CELLS["FA_X1"]
+CMP42_X1 = CELLS["CMP42_X1"]
+SRBA_X1P = CELLS["SRBA_X1P"]
+RBA_X1   = CELLS["RBA_X1"]
