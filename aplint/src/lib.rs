@@ -2,17 +2,20 @@
 // lib.rs: aplint, a row-convention checker for cell libraries
 // ------------------------------------------------------------
 pub mod cell;
+pub mod characterise;
 pub mod check;
 pub mod error;
 pub mod gds;
 pub mod geom;
 pub mod layermap;
 pub mod lef;
+pub mod liberty;
 pub mod lyp;
 pub mod nets;
 pub mod report;
 pub mod spec;
 pub mod techlef;
+pub mod verilog;
 #[cfg(test)]
 mod testutil;
 

@@ -19,7 +19,29 @@ const USAGE: &str = "usage: aplint check --spec FILE --gds FILE... --lef FILE...
   --report FILE    write the JSON report here
   --lyrdb FILE     write a KLayout marker database here
 
-exit status: 0 every cell passes, 1 a cell fails, 2 an input is missing, unreadable or garbled";
+exit status: 0 every cell passes, 1 a cell fails, 2 an input is missing, unreadable or garbled
+
+usage: aplint characterise --library FILE --netlist PATTERN --lef PATTERN --out DIR [options]
+
+  --library FILE   the library's cells, functions and corners (cells/lib/library.toml)
+  --netlist PATTERN
+                   each cell's extracted netlist, {cell} standing for its name
+  --lef PATTERN    each cell's LEF, for its area
+  --out DIR        where the Liberty files go, one a corner
+  --work DIR       the run folders, one a ngspice process (default build/char)
+  --jobs N         ngspice processes at once (default: the number of cores)
+  --cell NAME      characterise this cell only; may be given more than once
+  --corner NAME    characterise at this corner only; may be given more than once
+  --simulator PATH the simulator to run in batch (default ngspice)
+
+exit status: 0 the Liberty is written, 2 an input is missing or a run or measurement failed
+
+usage: aplint verilog --liberty FILE --out DIR
+
+  --liberty FILE   the typical-corner Liberty (lib/arith__tt_025C_1v80.lib)
+  --out DIR        the folder that receives one model CELL.v for every cell of the Liberty
+
+exit status: 0 every model is written, 2 the Liberty is missing, unreadable or garbled";
 
 struct Command {
     options: Options,
@@ -30,7 +52,7 @@ struct Command {
 
 fn parse(args: &[String]) -> Result<Command, String> {
     if args.first().map(|s| s.as_str()) != Some("check") {
-        return Err("the only command is check".to_string());
+        return Err("the commands are check, characterise and verilog".to_string());
     }
     let mut c = Command { options: Options::default(), list: false, report: None, lyrdb: None };
     let mut i = 1;
@@ -65,12 +87,131 @@ fn write(path: &PathBuf, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
 }
 
+// ------------------------------------------------------------
+// aplint verilog
+// ------------------------------------------------------------
+fn verilog(args: &[String]) -> ExitCode {
+    let mut liberty = None;
+    let mut out = None;
+    for pair in args.chunks(2) {
+        match (pair[0].as_str(), pair.get(1)) {
+            ("--liberty", Some(value)) => liberty = Some(PathBuf::from(value)),
+            ("--out", Some(value)) => out = Some(PathBuf::from(value)),
+            (flag, _) => {
+                eprintln!("aplint: verilog: unknown option or missing value {}\n{}", flag, USAGE);
+                return ExitCode::from(2);
+            }
+        }
+    }
+    let (Some(liberty), Some(out)) = (liberty, out) else {
+        eprintln!("aplint: verilog needs --liberty and --out\n{}", USAGE);
+        return ExitCode::from(2);
+    };
+    match aplint::verilog::write(&liberty, &out) {
+        Ok(files) => {
+            for file in files {
+                println!("wrote {}", file.display());
+            }
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("aplint: error: {}", e);
+            ExitCode::from(2)
+        }
+    }
+}
+
+fn characterise_command(args: &[String]) -> Result<aplint::characterise::Options, String> {
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let mut o = aplint::characterise::Options {
+        library: PathBuf::new(),
+        netlist: String::new(),
+        lef: String::new(),
+        work: PathBuf::from("build/char"),
+        out: PathBuf::new(),
+        jobs: cores,
+        cells: Vec::new(),
+        corners: Vec::new(),
+        simulator: "ngspice".to_string(),
+    };
+    let mut i = 1;
+    while i < args.len() {
+        let flag = args[i].as_str();
+        let mut value = || -> Result<String, String> {
+            i += 1;
+            args.get(i).cloned().ok_or_else(|| format!("{} needs a value", flag))
+        };
+        match flag {
+            "--library" => o.library = PathBuf::from(value()?),
+            "--netlist" => o.netlist = value()?,
+            "--lef" => o.lef = value()?,
+            "--out" => o.out = PathBuf::from(value()?),
+            "--work" => o.work = PathBuf::from(value()?),
+            "--jobs" => {
+                let text = value()?;
+                o.jobs = text.parse().ok().filter(|n| *n > 0).ok_or_else(|| format!("--jobs {} is not a positive count", text))?
+            }
+            "--cell" => o.cells.push(value()?),
+            "--corner" => o.corners.push(value()?),
+            "--simulator" => o.simulator = value()?,
+            other => return Err(format!("unknown option {}", other)),
+        }
+        i += 1;
+    }
+    for (flag, empty) in [
+        ("--library", o.library.as_os_str().is_empty()),
+        ("--netlist", o.netlist.is_empty()),
+        ("--lef", o.lef.is_empty()),
+        ("--out", o.out.as_os_str().is_empty()),
+    ] {
+        if empty {
+            return Err(format!("{} is required", flag));
+        }
+    }
+    Ok(o)
+}
+
+fn characterise(args: &[String]) -> ExitCode {
+    let options = match characterise_command(args) {
+        Ok(o) => o,
+        Err(e) => {
+            eprintln!("aplint: {}\n{}", e, USAGE);
+            return ExitCode::from(2);
+        }
+    };
+    match aplint::characterise::characterise(&options) {
+        Ok(summary) => {
+            for line in &summary.lines {
+                println!("{}", line);
+            }
+            for file in &summary.files {
+                println!("wrote {}", file.display());
+            }
+            println!(
+                "{} ngspice processes (one model load each), {} transients and {} operating points in {:.0} s on {} workers ({:.0} process-seconds)",
+                summary.processes, summary.transients, summary.operating_points, summary.seconds, options.jobs, summary.process_seconds
+            );
+            ExitCode::SUCCESS
+        }
+        Err(e) => {
+            eprintln!("aplint: error: {}", e);
+            ExitCode::from(2)
+        }
+    }
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
+    if args.first().map(|a| a == "characterise").unwrap_or(false) && !args.iter().any(|a| a == "--help" || a == "-h") {
+        return characterise(&args);
+    }
     let help = args.iter().any(|a| a == "--help" || a == "-h") || args.first().map(|a| a == "help").unwrap_or(false);
     if args.is_empty() || help {
         println!("{}", USAGE);
         return ExitCode::from(if args.is_empty() { 2 } else { 0 });
+    }
+    if args[0] == "verilog" {
+        return verilog(&args[1..]);
     }
     let command = match parse(&args) {
         Ok(c) => c,
