@@ -13,6 +13,9 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT:%=build/extracted/%.spice)
 DECKS     := $(BENCHES:%=build/benches/%.sp)
+CORNERS   := tt_025C_1v80 ss_100C_1v60
+LIBERTY   := $(CORNERS:%=build/lib/arith__%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 
 # aplint builds with its registry cache and target under build/, so that
 # an empty HOME works and a fault copy of the project carries the binary
@@ -21,10 +24,10 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 APLINT  := build/target/release/aplint
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all cells extract benches aplint lint kit-list kit-list-hdll sizing models test signoff check clean
+.PHONY: all cells extract liberty verilog benches aplint lint kit-list kit-list-hdll sizing models test signoff check clean
 .DELETE_ON_ERROR:
 
-all: aplint cells extract benches lint
+all: aplint cells extract liberty verilog benches lint
 
 cells: $(GDS) $(LEF)
 
@@ -60,12 +63,39 @@ build/extracted/sky130_fd_sc_hd__%.spice:
 	test -s $@
 
 # ------------------------------------------------------------
+# Liberty and Verilog: committed under lib/ and verilog/
+# ------------------------------------------------------------
+# One ngspice process a cell and corner for the side states, then one a
+# cell, corner and input pin for the tables, each in its own folder under
+# build/char and as many at once as there are cores.
+liberty: $(LIBERTY) build/doc/liberty_summary.rst
+
+verilog: $(VERILOG)
+
+$(LIBERTY) &: $(APLINT) cells/lib/library.toml $(CELLS:%=build/extracted/%.spice) $(LEF)
+	mkdir -p build/char
+	$(APLINT) characterise --library cells/lib/library.toml \
+	    --netlist 'build/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
+	    --out build/lib --work build/char > build/char/characterise.log 2>&1 \
+	    || { tail -20 build/char/characterise.log; exit 1; }
+	tail -1 build/char/characterise.log
+
+# the datasheet's table of Liberty figures
+build/doc/liberty_summary.rst: lib/summary.py $(LIBERTY)
+	mkdir -p build/doc
+	python3 lib/summary.py $(LIBERTY) > $@
+
+$(VERILOG) &: $(APLINT) build/lib/arith__tt_025C_1v80.lib
+	rm -rf build/verilog
+	$(APLINT) verilog --liberty build/lib/arith__tt_025C_1v80.lib --out build/verilog
+
+# ------------------------------------------------------------
 # Own benches: generated decks, committed under benches/
 # ------------------------------------------------------------
 benches: $(DECKS)
 
-$(DECKS) &: benches/generate.py cells/lib/library.py cells/lib/study.py \
-            $(wildcard cells/*/*.spice)
+$(DECKS) &: benches/generate.py cells/lib/library.py cells/lib/library.toml \
+            cells/lib/study.py $(wildcard cells/*/*.spice)
 	python3 benches/generate.py build/benches
 
 # ------------------------------------------------------------
