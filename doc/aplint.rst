@@ -15,17 +15,24 @@ command's.
 At this release aplint has two checks, ``grid`` and ``lef``, described in
 Section 4. The wells, tap distance, abutment, pin access, routing and
 Liberty checks of the architecture are not built yet and are listed in
-``signoff/pending``. aplint does not read Liberty, the kit's Magic
-technology file, DEF, SPICE or CDL netlists, GDS properties or the
-labels of placed structures, and in a LEF it does not read PROPERTY
-statements, which are set aside and counted (Section 3.2).
+``signoff/pending``. aplint does not read the kit's Magic technology file,
+DEF, GDS properties or the labels of placed structures, and in a LEF it
+does not read PROPERTY statements, which are set aside and counted
+(Section 3.2).
+
+aplint also holds the library's characteriser and its Verilog writer. The
+``characterise`` command runs ngspice on the extracted netlists and writes
+NLDM Liberty (Section 7), and the ``verilog`` command reads the typical
+Liberty with aplint's own Liberty reader and writes the functional models
+with their specify delays (Section 8).
 
 2. Command line
 ---------------
 
 aplint is built by ``make aplint`` (or by ``make``), and the binary is
-``build/target/release/aplint``. The only command is ``check``. The
-library's own rules are read from its specification file,
+``build/target/release/aplint``. Its commands are ``check``, which is
+described here, ``characterise`` (Section 7) and ``verilog`` (Section 8).
+The library's own rules are read from its specification file,
 ``spec/arith.toml`` for arith::
 
     build/target/release/aplint check --spec spec/arith.toml \
@@ -369,3 +376,137 @@ time and 44 MB, and the hdll list 0.45 s and 40 MB. Bound to one core
             --gds $PDK_ROOT/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds \
             --lef $PDK_ROOT/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef > /dev/null
     done
+
+7. Characterisation
+-------------------
+
+7.1 Command line
+~~~~~~~~~~~~~~~~
+
+``aplint characterise`` writes NLDM Liberty for every cell of a library
+description from ngspice runs on the cells' extracted netlists, one file a
+corner. ``make liberty`` runs it on the netlists that ``signoff extract``
+writes, which are the netlists that signoff's arcs check simulates again::
+
+    build/target/release/aplint characterise --library cells/lib/library.toml \
+        --netlist 'build/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
+        --out build/lib --work build/char
+
+It writes ``build/lib/arith__tt_025C_1v80.lib`` and
+``build/lib/arith__ss_100C_1v60.lib``, prints the side states that it
+picked for every arc, and ends with a line that counts the ngspice
+processes, transients and operating points and gives the wall time and
+the summed time of the processes. The options are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Option
+     - Meaning
+   * - ``--library FILE``
+     - The library description: cells, their inputs, outputs and Liberty
+       functions, and the corners (Section 7.2). Required.
+   * - ``--netlist PATTERN``
+     - Each cell's netlist, ``{cell}`` standing for its name. Its
+       ``.subckt`` must have exactly the cell's pins and VPWR, VGND, VPB
+       and VNB. Required.
+   * - ``--lef PATTERN``
+     - Each cell's LEF, whose SIZE gives the Liberty area. Required.
+   * - ``--out DIR``
+     - The folder of the Liberty files. Required.
+   * - ``--work DIR``
+     - The run folders, one an ngspice process (default ``build/char``).
+   * - ``--jobs N``
+     - ngspice processes at once (default the cores that the process may
+       use, so ``taskset`` limits it).
+   * - ``--cell NAME``, ``--corner NAME``
+     - Characterise only these cells or corners. Each may be given more
+       than once.
+   * - ``--simulator PATH``
+     - The simulator, run as ``PATH -b deck.sp`` (default ``ngspice``).
+
+The exit status is 0 when every Liberty file is written and 2 otherwise. A
+missing or garbled input, a run that exits with an error, a log line that
+starts with ``error``, and a measurement that is missing, given twice, not
+a finite number, or in a file that ends before its last line all stop the
+command with the deck's name and the file, and no Liberty file is written.
+An output that has not settled by the end of its run and an input charge
+of the wrong sign stop it too.
+
+7.2 Conditions
+~~~~~~~~~~~~~~
+
+The description file ``cells/lib/library.toml`` holds the library's name,
+the kit, the kit's combined models (``libs.tech/combined/sky130.lib.spice``),
+the corners and the cells. Functions are written in Liberty's operators,
+and the bench generator reads the same file. The conditions of every run
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Value
+   * - Corners
+     - tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C)
+   * - Input slews (index_1)
+     - the seven index points of the kit's fa_1 COUT tables at that corner,
+       0.01 to 1.5 ns at tt and 0.01 to 5.0 ns at ss, as 20% to 80% times
+   * - Loads (index_2)
+     - the seven index points of the same tables, 0.0005 to 0.156565 pF at
+       tt and 0.0005 to 0.341044 pF at ss, on every output at once
+   * - Driver
+     - a straight ramp, 0% to 100% in the slew over 0.6, after a 50 ps
+       lead, from the operating point of the initial inputs
+   * - Thresholds
+     - delay from 50% of the input to the last 50% crossing of the output,
+       slew from 20% to 80% of the output
+   * - Supplies
+     - VPWR and VPB on one source, VGND and VNB at 0 V; inputs are held by
+       their own sources
+   * - Integration
+     - ``method=gear`` and a largest step of 5 ps; at every load the points
+       after the fastest slew take a tenth of the least output slew that
+       the fastest gave, from 5 ps to 100 ps
+   * - End of a run
+     - when the input ramp has ended and every switched output is within
+       5% of its rail; an energy run then goes on to twice that time
+   * - Side state
+     - every stimulus of every input is run at the centre point (fourth
+       slew, fourth load) and at the centre slew and the heaviest load; for
+       each arc (output, input, sense, output edge) the slowest side state
+       at each of the two points is kept, and at every table point the
+       slower of the kept states gives the delay, slew and energy
+   * - Internal energy
+     - the supply's energy less its leakage over the run and less
+       C_load V V_out for each rising output, at the first, centre and
+       last slew and load; rise_power and fall_power of an output and input
+       are the mean over the input's senses
+   * - Pin capacitance
+     - the input source's charge over the swing at the centre point, the
+       mean over the side states of each edge; capacitance is the mean of
+       rise_capacitance and fall_capacitance
+   * - Leakage
+     - the supply current at the operating point of every input state,
+       times the supply, with its ``when``; cell_leakage_power is the mean
+
+Internal energy is the whole cell's energy of the input edge, so an edge
+that switches two outputs counts its energy under both. This is how
+signoff's arcs check compares it, and a power analysis that sums every
+switched arc of one edge counts that energy once an output.
+
+7.3 Runs
+~~~~~~~~
+
+Each ngspice process loads the models once and steps through its points
+with ``alter`` in ``.control``, with one thread (``set num_threads=1``).
+The first process of a cell and corner (``build/char/CORNER/CELL/probe``)
+runs the side states and the leakage. As soon as it has been read, one
+process for each input pin of that cell and corner
+(``build/char/CORNER/CELL/PIN``) runs every table point of the pin's
+kept side states, and the longest waiting deck starts first. Each point
+writes its measurements to a file of its own (``point00000.txt``), which
+ends with a line ``end``.
+

@@ -1049,3 +1049,113 @@ skew lies 3.1% apart, past the test's 3%, because the walk measures CIN
 falling 5 ns after CIN rose (484 ps) where the transient starts from DC
 (509 ps). The test stays in and is expected to fail, and the case is listed
 in signoff/pending as miss:fa_x1_bench_skew_second_sim.
+
+7. Liberty views
+----------------
+
+7.1 Conditions
+~~~~~~~~~~~~~~
+
+The Liberty files lib/arith__tt_025C_1v80.lib and
+lib/arith__ss_100C_1v60.lib hold NLDM tables of every arc of the four
+central cells. They are written by ``aplint characterise`` (``make
+liberty``) from ngspice runs on the extracted netlists that signoff's
+checks simulate, with the kit's combined models, under the conditions of
+the aplint manual, Section 7.2. In short, each table has the kit's seven
+slews (20% to 80%) and seven loads of fa_1 at that corner, every arc starts
+from the settled state of its other inputs, delays run from 50% to 50%,
+and each arc takes at every point the slower of the side states that are
+slowest at the table's centre and at its heaviest load. The Verilog models
+under verilog/ are written from the typical file by ``aplint verilog``,
+with the centre point of each arc as its specify delay.
+
+Internal energy is tabulated at the first, centre and last slew and load,
+as the whole cell's supply energy of the input edge beyond leakage and the
+load's C V². An edge that switches two outputs (A rising at B CIN = 10 in
+FA_X1 switches SUM and COUT) counts that energy under each output, which is
+how signoff's arcs check compares it, so a power analysis that adds every
+switched arc of one edge counts it twice. Leakage is given for every input
+state with ngspice's gmin at 1e-15 S, because the default of 1e-12 S adds
+about three times the devices' own leakage (FA_X1 at tt: 41.5 pW in the
+mean at the default against 9.9 pW), and signoff's simulations take the
+same gmin from signoff/arith.toml.
+
+7.2 Summary
+~~~~~~~~~~~
+
+The table below is written by lib/summary.py from the two Liberty files of
+this landing (``make liberty``, the characterisation run of Section 7.4 of
+the aplint manual). The delay and ratio at 50 ps and 5 fF are read from the
+tables by bilinear interpolation, as a timing tool reads them. The ratio is
+cell_rise over cell_fall for each arc and unateness, and the balance region
+holds every table point whose input slew is at most 0.06 ns, at every load
+(three slews at tt and two at ss).
+
+.. include:: liberty_summary.rst
+
+Every ratio in the balance region lies within the specification's 0.75 to
+1.33, and within its aim of 0.85 to 1.18 but for SRBA_X1P at tt (1.21) and
+RBA_X1 at tt and ss (1.181 and 1.21). The inputs of FA_X1,
+CMP42_X1 and RBA_X1 load a driver with 7.7 to 11.1 fF, against 4.5 to 6.7
+fF on the inputs of the kit's fa_1, because their stage nfets take the
+longer channel of Section 2.4. AN and BN of RBA_X1 drive one inverter each
+and load 2.0 to 2.1 fF. The mean leakage of FA_X1 at tt, 9.9 pW, is near
+the kit's 7.3 pW for fa_1.
+
+7.3 Checks of the Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's logic, liberty and arcs checks pass for the four cells at both
+corners on these files: every delay and slew table at its checked grid
+point and bends is within 5% or 2 ps of ngspice at its slowest side state,
+and pin capacitance, leakage and energy are within the check's factor of
+1.35. Two values are also compared with second simulations of FA_X1 at tt
+by tests/test_char_second_sim.py, which reads the waveforms of
+hand-written decks itself. The figures below are from that test's run on
+this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Liberty
+     - Second simulation
+     - Tolerance
+   * - CIN to SUM, positive unate, cell_rise at 1.5 ns and 23.06 fF
+     - 798.5 ps
+     - 798.2 ps (A B = 11, the slower side state)
+     - 2%
+   * - CIN to COUT rise_power at 0.01 ns and 0.5 fF
+     - 26.8 fJ
+     - 28.0 and 27.0 fJ (A B = 01 and 10, unloaded, to 2 ns)
+     - 15%
+
+At the same point the cell_fall of CIN to SUM is 24.6% and the negative
+unate cell_rise 38.3% above the compared value, and the fall_power of CIN
+to COUT is about twice the rise_power, so a swapped edge or sense fails
+either comparison. The wire capacitance of the nets that rise in the
+energy run (COUT, sb and the n-stack nodes) holds 3.5 fJ of C V², a lower
+bound that the value meets.
+
+The Liberty also agrees with the own benches of Section 6, which walk the
+inputs instead of starting each arc from its settled state. The slowest
+delay at 50 ps and 5 fF is below beside each bench's delay_max.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80, Liberty and bench (ps)
+     - ss_100C_1v60, Liberty and bench (ps)
+   * - FA_X1
+     - 527, 537
+     - 861, 854
+   * - CMP42_X1
+     - 1082, 1078
+     - 1760, 1758
+   * - SRBA_X1P
+     - 314, 311
+     - 495, 497
+   * - RBA_X1
+     - 1115, 1103
+     - 1806, 1766

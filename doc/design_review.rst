@@ -7,11 +7,12 @@ change to the fast compressor, characterisation start and readers*, and
 names the test or run that covers each, as *aplint and the arith cell
 library — architecture*, Section 10, requires. At this landing FA_X1,
 CMP42_X1, SRBA_X1P and RBA_X1 are drawn in Magic Tcl and taken through the
-machine's ``signoff`` command (drc, abutment, lvs, pex, lef, original and
-their own benches), and aplint has its readers and its grid and
-LEF-against-GDS checks, with the pin off track, width off the sites and
-LEF pin off its shape faults. The status column is given for that
-landing.
+machine's ``signoff`` command (drc, abutment, lvs, pex, lef, original,
+their own benches, and logic, liberty and arcs on the Liberty of
+``aplint characterise`` at tt_025C_1v80 and ss_100C_1v60), and aplint has
+its readers, its grid and LEF-against-GDS checks, with the pin off track,
+width off the sites and LEF pin off its shape faults, its characteriser and
+its Verilog writer. The status column is given for that landing.
 
 The findings, their fixes and their status are listed below.
 
@@ -156,8 +157,13 @@ The findings, their fixes and their status are listed below.
        the slow slew range to extrapolation.
      - Each corner uses the kit's grid of that corner for the same drive.
      - The Liberty of the characterisation issue, compared with the index
-       lines of the kit.
-     - Open. Characterisation and Liberty are not built yet.
+       lines of the kit. Built: the test
+       ``the_corners_use_the_kits_index_points`` in
+       ``aplint/tests/characterise.rs`` reads fa_1's COUT tables from the
+       kit's tt_025C_1v80 and ss_100C_1v60 Liberty and requires the corners
+       of ``cells/lib/library.toml``, from which both Liberty files take
+       their index lines, to hold the same seven slews and loads.
+     - Closed.
    * - R9. All-pairs abutment and routing on the kit is unbounded
      - Medium
      - The kit's 437 cells in every pair and all four flips make 763,876

@@ -16,7 +16,8 @@ Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys, Rust (cargo, with
 `RUSTUP_HOME` set where the toolchain lies) and `signoff`, the machine's
 sign-off command. Two commands build and test everything:
 
-    make          # aplint, every cell (layout, GDS, LEF, extracted netlist), aplint on the library
+    make          # aplint, every cell (layout, GDS, LEF, extracted netlist), its Liberty and
+                  # Verilog, the bench decks, aplint on the library
     make check    # tests, the kit list, the open items, then signoff run signoff/arith.toml
 
 `make check` is the test command that CI runs (`.ci/run` installs what it
@@ -48,10 +49,17 @@ that opens its markers over the layout in KLayout:
 
 aplint reads GDS, cell LEF, the kit's technology LEF, LEF/DEF layer map and
 KLayout layer properties, and a specification file in TOML. It does not
-read Liberty, the Magic technology file, DEF, netlists or GDS properties,
-and it sets LEF PROPERTY statements aside and counts them. doc/aplint.rst
-is its manual and gives the value form of every key of the specification
-file.
+read the Magic technology file, DEF or GDS properties, and it sets LEF
+PROPERTY statements aside and counts them. doc/aplint.rst is its manual
+and gives the value form of every key of the specification file.
+
+aplint is also the library's characteriser. `aplint characterise` runs
+ngspice in batch on the netlists that `signoff extract` writes and writes
+NLDM Liberty at tt_025C_1v80 and ss_100C_1v60 (`make liberty`), and
+`aplint verilog` writes the Verilog models with their specify delays from
+the typical Liberty (`make verilog`). Both read the cells' pins, functions
+and corners from cells/lib/library.toml, which the bench generator also
+reads.
 
 ## Layout of the repository
 
@@ -59,11 +67,11 @@ file.
 |---|---|
 | aplint/ | the Rust crate of aplint, the library checker (doc/aplint.rst is its manual) |
 | spec/ | aplint's specification file of the arith library |
-| cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder body, the central cells' equations and the arc study in cells/lib |
+| cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder body, the arc study and library.toml (the cells' pins, functions and characterisation corners) in cells/lib |
 | benches/ | the own bench of each central cell beside its kit reference, which signoff runs after extraction; the decks are written by benches/generate.py (`make benches`) and their figures by benches/figures.py |
-| lef/, verilog/ | committed views, each equal to its rebuilt copy |
+| lef/, lib/, verilog/ | committed views, each equal to its rebuilt copy: Magic's LEF, the Liberty of `aplint characterise` and the Verilog of `aplint verilog`; lib/summary.py writes the datasheet's table of Liberty figures |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
-| tests/ | tests of the sizing studies, of the benches and their second simulations, of aplint's reports and of the fault margins, and the exhaustive test of the Verilog models against the equations (tests/models, `make models`); tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
+| tests/ | tests of the sizing studies, of the benches and the Liberty and their second simulations, of the cell description, of aplint's reports and of the fault margins, and the exhaustive test of the Verilog models against the equations (tests/models, `make models`); tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
 | doc/ | datasheet, aplint manual, the summaries of the two kit lists and the design review table |
 
 Build output goes to build/ and is never committed.
