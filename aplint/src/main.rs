@@ -50,32 +50,41 @@ struct Command {
     lyrdb: Option<PathBuf>,
 }
 
+// the command line after its command, as flags with their values; the
+// switches take none
+fn flags(args: &[String], switches: &[&str]) -> Result<Vec<(String, String)>, String> {
+    let mut out = Vec::new();
+    let mut words = args.iter().skip(1);
+    while let Some(flag) = words.next() {
+        let value = if switches.contains(&flag.as_str()) {
+            String::new()
+        } else {
+            words.next().cloned().ok_or_else(|| format!("{} needs a value", flag))?
+        };
+        out.push((flag.clone(), value));
+    }
+    Ok(out)
+}
+
 fn parse(args: &[String]) -> Result<Command, String> {
     if args.first().map(|s| s.as_str()) != Some("check") {
         return Err("the commands are check, characterise and verilog".to_string());
     }
     let mut c = Command { options: Options::default(), list: false, report: None, lyrdb: None };
-    let mut i = 1;
-    while i < args.len() {
-        let flag = args[i].as_str();
-        let mut value = || -> Result<String, String> {
-            i += 1;
-            args.get(i).cloned().ok_or_else(|| format!("{} needs a value", flag))
-        };
-        match flag {
-            "--spec" => c.options.spec = Some(PathBuf::from(value()?)),
-            "--gds" => c.options.gds.push(PathBuf::from(value()?)),
-            "--lef" => c.options.lef.push(PathBuf::from(value()?)),
-            "--techlef" => c.options.techlef = Some(PathBuf::from(value()?)),
-            "--layer-map" => c.options.layer_map = Some(PathBuf::from(value()?)),
-            "--layer-properties" => c.options.layer_properties = Some(PathBuf::from(value()?)),
-            "--only" => c.options.only.push(value()?),
-            "--report" => c.report = Some(PathBuf::from(value()?)),
-            "--lyrdb" => c.lyrdb = Some(PathBuf::from(value()?)),
+    for (flag, value) in flags(args, &["--list"])? {
+        match flag.as_str() {
+            "--spec" => c.options.spec = Some(PathBuf::from(value)),
+            "--gds" => c.options.gds.push(PathBuf::from(value)),
+            "--lef" => c.options.lef.push(PathBuf::from(value)),
+            "--techlef" => c.options.techlef = Some(PathBuf::from(value)),
+            "--layer-map" => c.options.layer_map = Some(PathBuf::from(value)),
+            "--layer-properties" => c.options.layer_properties = Some(PathBuf::from(value)),
+            "--only" => c.options.only.push(value),
+            "--report" => c.report = Some(PathBuf::from(value)),
+            "--lyrdb" => c.lyrdb = Some(PathBuf::from(value)),
             "--list" => c.list = true,
             other => return Err(format!("unknown option {}", other)),
         }
-        i += 1;
     }
     Ok(c)
 }
@@ -93,15 +102,19 @@ fn write(path: &PathBuf, text: &str) -> Result<(), String> {
 fn verilog(args: &[String]) -> ExitCode {
     let mut liberty = None;
     let mut out = None;
-    for pair in args.chunks(2) {
-        match (pair[0].as_str(), pair.get(1)) {
-            ("--liberty", Some(value)) => liberty = Some(PathBuf::from(value)),
-            ("--out", Some(value)) => out = Some(PathBuf::from(value)),
-            (flag, _) => {
-                eprintln!("aplint: verilog: unknown option or missing value {}\n{}", flag, USAGE);
-                return ExitCode::from(2);
+    let given = flags(args, &[]).and_then(|pairs| {
+        for (flag, value) in pairs {
+            match flag.as_str() {
+                "--liberty" => liberty = Some(PathBuf::from(value)),
+                "--out" => out = Some(PathBuf::from(value)),
+                other => return Err(format!("unknown option {}", other)),
             }
         }
+        Ok(())
+    });
+    if let Err(e) = given {
+        eprintln!("aplint: verilog: {}\n{}", e, USAGE);
+        return ExitCode::from(2);
     }
     let (Some(liberty), Some(out)) = (liberty, out) else {
         eprintln!("aplint: verilog needs --liberty and --out\n{}", USAGE);
@@ -134,29 +147,19 @@ fn characterise_command(args: &[String]) -> Result<aplint::characterise::Options
         corners: Vec::new(),
         simulator: "ngspice".to_string(),
     };
-    let mut i = 1;
-    while i < args.len() {
-        let flag = args[i].as_str();
-        let mut value = || -> Result<String, String> {
-            i += 1;
-            args.get(i).cloned().ok_or_else(|| format!("{} needs a value", flag))
-        };
-        match flag {
-            "--library" => o.library = PathBuf::from(value()?),
-            "--netlist" => o.netlist = value()?,
-            "--lef" => o.lef = value()?,
-            "--out" => o.out = PathBuf::from(value()?),
-            "--work" => o.work = PathBuf::from(value()?),
-            "--jobs" => {
-                let text = value()?;
-                o.jobs = text.parse().ok().filter(|n| *n > 0).ok_or_else(|| format!("--jobs {} is not a positive count", text))?
-            }
-            "--cell" => o.cells.push(value()?),
-            "--corner" => o.corners.push(value()?),
-            "--simulator" => o.simulator = value()?,
+    for (flag, value) in flags(args, &[])? {
+        match flag.as_str() {
+            "--library" => o.library = PathBuf::from(value),
+            "--netlist" => o.netlist = value,
+            "--lef" => o.lef = value,
+            "--out" => o.out = PathBuf::from(value),
+            "--work" => o.work = PathBuf::from(value),
+            "--jobs" => o.jobs = value.parse().ok().filter(|n| *n > 0).ok_or_else(|| format!("--jobs {} is not a positive count", value))?,
+            "--cell" => o.cells.push(value),
+            "--corner" => o.corners.push(value),
+            "--simulator" => o.simulator = value,
             other => return Err(format!("unknown option {}", other)),
         }
-        i += 1;
     }
     for (flag, empty) in [
         ("--library", o.library.as_os_str().is_empty()),
@@ -211,7 +214,7 @@ fn main() -> ExitCode {
         return ExitCode::from(if args.is_empty() { 2 } else { 0 });
     }
     if args[0] == "verilog" {
-        return verilog(&args[1..]);
+        return verilog(&args);
     }
     let command = match parse(&args) {
         Ok(c) => c,

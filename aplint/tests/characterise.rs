@@ -1,48 +1,18 @@
 // ------------------------------------------------------------
 // characterise.rs: failed runs and bad inputs stop characterisation
 // ------------------------------------------------------------
+mod common;
+
+use common::{pdk_root, repository, Scratch};
 use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-use std::sync::atomic::{AtomicUsize, Ordering};
 
-fn repository() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("..")
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT").filter(|r| !r.is_empty()).map(PathBuf::from).unwrap_or_else(|| PathBuf::from("/opt/pdk"))
-}
-
-struct Scratch(PathBuf);
-
-impl Scratch {
-    fn new() -> Scratch {
-        static COUNT: AtomicUsize = AtomicUsize::new(0);
-        let number = COUNT.fetch_add(1, Ordering::SeqCst);
-        let dir = std::env::temp_dir().join(format!("aplint-characterise-{}-{}", std::process::id(), number));
-        std::fs::create_dir_all(&dir).unwrap();
-        Scratch(dir)
-    }
-
-    fn file(&self, name: &str, text: &str) -> PathBuf {
-        let path = self.0.join(name);
-        std::fs::write(&path, text).unwrap();
-        path
-    }
-
-    // a stand-in for ngspice: a shell script run as `SCRIPT -b deck.sp`
-    fn simulator(&self, body: &str) -> PathBuf {
-        let path = self.file("simulator.sh", &format!("#!/bin/sh\n{}\n", body));
-        std::fs::set_permissions(&path, std::fs::Permissions::from_mode(0o755)).unwrap();
-        path
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
+// a stand-in for ngspice, a shell script run as `SCRIPT -b deck.sp`
+fn simulator(scratch: &Scratch, body: &str) -> PathBuf {
+    let path = scratch.file("simulator.sh", format!("#!/bin/sh\n{}\n", body));
+    std::fs::set_permissions(&path, std::fs::Permissions::from_mode(0o755)).unwrap();
+    path
 }
 
 // ------------------------------------------------------------
@@ -103,7 +73,7 @@ fn fails_with(output: &Output, words: &[&str]) {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_description_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = Command::new(env!("CARGO_BIN_EXE_aplint"))
         .args(["characterise", "--library", "/nonexistent/library.toml", "--netlist", "x", "--lef", "x", "--out", "x"])
         .output()
@@ -114,35 +84,35 @@ fn a_missing_description_stops_it() {
 
 #[test]
 fn a_function_of_an_unknown_pin_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = run(&scratch, &DESCRIPTION.replace("Y = \"!A\"", "Y = \"!B\""), NETLIST, None);
     fails_with(&output, &["SAMPLE_X1", "function of Y", "B is not an input"]);
 }
 
 #[test]
 fn an_output_without_a_function_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = run(&scratch, &DESCRIPTION.replace("Y = \"!A\"", ""), NETLIST, None);
     fails_with(&output, &["output Y has no function"]);
 }
 
 #[test]
 fn an_unknown_key_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = run(&scratch, &DESCRIPTION.replace("temp    = 25", "temp    = 25\ntemperature = 25"), NETLIST, None);
     fails_with(&output, &["temperature"]);
 }
 
 #[test]
 fn a_netlist_without_the_cell_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = run(&scratch, DESCRIPTION, ".subckt OTHER A VGND VNB VPB VPWR Y\n.ends\n", None);
     fails_with(&output, &["no .subckt SAMPLE_X1"]);
 }
 
 #[test]
 fn a_netlist_with_other_ports_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = run(&scratch, DESCRIPTION, ".subckt SAMPLE_X1 A B VGND VNB VPB VPWR Y\n.ends\n", None);
     fails_with(&output, &["has ports A B VGND"]);
 }
@@ -152,8 +122,8 @@ fn a_netlist_with_other_ports_stops_it() {
 // ------------------------------------------------------------
 #[test]
 fn a_failed_run_stops_it_with_the_deck_name() {
-    let scratch = Scratch::new();
-    let simulator = scratch.simulator("exit 3");
+    let scratch = Scratch::new("characterise");
+    let simulator = simulator(&scratch, "exit 3");
     let output = run(&scratch, DESCRIPTION, NETLIST, Some(&simulator));
     fails_with(&output, &["tt_025C_1v80/SAMPLE_X1/probe", "exited"]);
     assert!(!scratch.0.join("lib/sample__tt_025C_1v80.lib").exists());
@@ -161,18 +131,18 @@ fn a_failed_run_stops_it_with_the_deck_name() {
 
 #[test]
 fn an_error_in_the_log_stops_it_although_the_run_exits_0() {
-    let scratch = Scratch::new();
-    let simulator = scratch.simulator("echo 'Error: no such vector delay_y'");
+    let scratch = Scratch::new("characterise");
+    let simulator = simulator(&scratch, "echo 'Error: no such vector delay_y'");
     let output = run(&scratch, DESCRIPTION, NETLIST, Some(&simulator));
     fails_with(&output, &["tt_025C_1v80/SAMPLE_X1/probe", "no such vector"]);
 }
 
 #[test]
 fn a_missing_measurement_stops_it_with_the_deck_and_file() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
 
     // every file that the deck writes, holding only its end time
-    let simulator = scratch.simulator(
+    let simulator = simulator(&scratch, 
         "for f in $(grep -o '[a-z]*[0-9]*\\.txt' deck.sp | sort -u); do printf 'time_end 1e-9\\nend\\n' > $f; done",
     );
     let output = run(&scratch, DESCRIPTION, NETLIST, Some(&simulator));
@@ -181,17 +151,17 @@ fn a_missing_measurement_stops_it_with_the_deck_and_file() {
 
 #[test]
 fn a_missing_simulator_stops_it() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
     let output = run(&scratch, DESCRIPTION, NETLIST, Some(Path::new("/nonexistent/ngspice")));
     fails_with(&output, &["cannot start"]);
 }
 
 #[test]
 fn the_deck_asks_for_every_measurement_that_the_reader_wants() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("characterise");
 
     // the simulator leaves its deck for the test to read, then fails
-    let simulator = scratch.simulator(&format!("cp deck.sp {}/probe.sp; exit 1", scratch.0.display()));
+    let simulator = simulator(&scratch, &format!("cp deck.sp {}/probe.sp; exit 1", scratch.0.display()));
     run(&scratch, DESCRIPTION, NETLIST, Some(&simulator));
     let deck = std::fs::read_to_string(scratch.0.join("probe.sp")).unwrap();
     assert!(deck.starts_with("* tt_025C_1v80/SAMPLE_X1/probe: SAMPLE_X1 at tt_025C_1v80"));

@@ -1,31 +1,18 @@
 // ------------------------------------------------------------
 // inputs.rs: missing and garbled inputs give exit 2
 // ------------------------------------------------------------
+mod common;
+
+use common::{case, pdk_root, repository, Scratch};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 // ------------------------------------------------------------
 // Files
 // ------------------------------------------------------------
-fn repository() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("..")
-}
-
-fn case(name: &str) -> PathBuf {
-    repository().join("tests/cases").join(name)
-}
-
 fn arith_spec() -> PathBuf {
     repository().join("spec/arith.toml")
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT")
-        .filter(|root| !root.is_empty())
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
 }
 
 fn kit_techlef() -> PathBuf {
@@ -34,35 +21,6 @@ fn kit_techlef() -> PathBuf {
 
 fn kit_map() -> PathBuf {
     pdk_root().join("sky130A/libs.tech/klayout/tech/sky130A.map")
-}
-
-// one folder a test, removed when the test ends
-struct Scratch(PathBuf);
-
-impl Scratch {
-    fn new() -> Scratch {
-        static COUNT: AtomicUsize = AtomicUsize::new(0);
-        let number = COUNT.fetch_add(1, Ordering::SeqCst);
-        let dir = std::env::temp_dir().join(format!("aplint-inputs-{}-{}", std::process::id(), number));
-        std::fs::create_dir_all(&dir).unwrap();
-        Scratch(dir)
-    }
-
-    fn path(&self, name: &str) -> PathBuf {
-        self.0.join(name)
-    }
-
-    fn file(&self, name: &str, bytes: impl AsRef<[u8]>) -> PathBuf {
-        let path = self.path(name);
-        std::fs::write(&path, bytes).unwrap();
-        path
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
 }
 
 fn rectangle(layer: i16, datatype: i16, x1: i32, y1: i32, x2: i32, y2: i32) -> GdsElement {
@@ -192,7 +150,7 @@ fn spec_with(scratch: &Scratch, old: &str, new: &str) -> PathBuf {
 // ------------------------------------------------------------
 #[test]
 fn the_sound_inputs_pass() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let output = Inputs::new(&scratch).run();
     assert_eq!(output.status.code(), Some(0), "{}", String::from_utf8_lossy(&output.stdout));
 }
@@ -202,7 +160,7 @@ fn the_sound_inputs_pass() {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_gds_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.gds = scratch.path("absent.gds");
     refused(&inputs.run(), &inputs.gds);
@@ -210,7 +168,7 @@ fn a_missing_gds_is_refused() {
 
 #[test]
 fn an_empty_gds_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.gds = scratch.file("empty.gds", b"");
     refused(&inputs.run(), &inputs.gds);
@@ -218,7 +176,7 @@ fn an_empty_gds_is_refused() {
 
 #[test]
 fn a_gds_truncated_in_its_structure_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let bytes = sample_gds();
     inputs.gds = scratch.file("half.gds", &bytes[..bytes.len() / 2]);
@@ -227,7 +185,7 @@ fn a_gds_truncated_in_its_structure_is_refused() {
 
 #[test]
 fn a_gds_without_its_end_record_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let bytes = sample_gds();
     inputs.gds = scratch.file("no-end.gds", &bytes[..bytes.len() - 4]);
@@ -236,7 +194,7 @@ fn a_gds_without_its_end_record_is_refused() {
 
 #[test]
 fn a_gds_with_a_damaged_record_header_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let mut bytes = sample_gds();
     let headers = record_headers(&bytes);
@@ -248,7 +206,7 @@ fn a_gds_with_a_damaged_record_header_is_refused() {
 
 #[test]
 fn a_gds_in_units_finer_than_the_unit_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.gds = scratch.file("fine.gds", sample_gds_in(5e-11));
     refused(&inputs.run(), &inputs.gds);
@@ -256,7 +214,7 @@ fn a_gds_in_units_finer_than_the_unit_is_refused() {
 
 #[test]
 fn a_gds_of_text_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.gds = scratch.file("text.gds", text(&case("lef_inputs.lef")));
     refused(&inputs.run(), &inputs.gds);
@@ -267,7 +225,7 @@ fn a_gds_of_text_is_refused() {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_lef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = scratch.path("absent.lef");
     refused(&inputs.run(), &inputs.lef);
@@ -275,7 +233,7 @@ fn a_missing_lef_is_refused() {
 
 #[test]
 fn an_empty_lef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = scratch.file("empty.lef", "\n  \n");
     refused(&inputs.run(), &inputs.lef);
@@ -283,7 +241,7 @@ fn an_empty_lef_is_refused() {
 
 #[test]
 fn a_truncated_lef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = scratch.file("half.lef", first_half(&text(&case("lef_inputs.lef"))));
     refused(&inputs.run(), &inputs.lef);
@@ -291,7 +249,7 @@ fn a_truncated_lef_is_refused() {
 
 #[test]
 fn a_garbled_lef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = case("lef_garbled.lef");
     refused(&inputs.run(), &inputs.lef);
@@ -299,7 +257,7 @@ fn a_garbled_lef_is_refused() {
 
 #[test]
 fn a_lef_of_binary_bytes_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = scratch.file("binary.lef", sample_gds());
     refused(&inputs.run(), &inputs.lef);
@@ -307,7 +265,7 @@ fn a_lef_of_binary_bytes_is_refused() {
 
 #[test]
 fn a_lef_coordinate_finer_than_the_unit_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let fine = text(&case("lef_inputs.lef")).replace("RECT 0.145 ", "RECT 0.14505 ");
     inputs.lef = scratch.file("fine.lef", fine);
@@ -316,7 +274,7 @@ fn a_lef_coordinate_finer_than_the_unit_is_refused() {
 
 #[test]
 fn a_technology_lef_given_as_lef_says_so() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = kit_techlef();
     let output = inputs.run();
@@ -327,7 +285,7 @@ fn a_technology_lef_given_as_lef_says_so() {
 // design review R11's sibling: the hdll LEF carries PROPERTY statements
 #[test]
 fn property_statements_are_set_aside_and_counted() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.lef = case("lef_properties.lef");
     let output = inputs.command(&["--list"]).output().unwrap();
@@ -339,7 +297,7 @@ fn property_statements_are_set_aside_and_counted() {
 
 #[test]
 fn a_property_block_without_its_end_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let open = text(&case("lef_properties.lef")).replace("END PROPERTYDEFINITIONS", "");
     inputs.lef = scratch.file("open.lef", open);
@@ -348,7 +306,7 @@ fn a_property_block_without_its_end_is_refused() {
 
 #[test]
 fn a_property_without_its_semicolon_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let open = text(&case("lef_properties.lef")).replace("\"standard\" ;", "\"standard\"");
     inputs.lef = scratch.file("open.lef", open);
@@ -360,7 +318,7 @@ fn a_property_without_its_semicolon_is_refused() {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_techlef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.techlef = Some(scratch.path("absent.tlef"));
     refused(&inputs.run(), &scratch.path("absent.tlef"));
@@ -368,7 +326,7 @@ fn a_missing_techlef_is_refused() {
 
 #[test]
 fn an_empty_techlef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let path = scratch.file("empty.tlef", "");
     inputs.techlef = Some(path.clone());
@@ -377,7 +335,7 @@ fn an_empty_techlef_is_refused() {
 
 #[test]
 fn a_truncated_techlef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let path = scratch.file("half.tlef", first_half(&text(&kit_techlef())));
     inputs.techlef = Some(path.clone());
@@ -386,7 +344,7 @@ fn a_truncated_techlef_is_refused() {
 
 #[test]
 fn a_garbled_techlef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.techlef = Some(case("tlef_garbled.tlef"));
     refused(&inputs.run(), &case("tlef_garbled.tlef"));
@@ -394,7 +352,7 @@ fn a_garbled_techlef_is_refused() {
 
 #[test]
 fn a_techlef_of_binary_bytes_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let path = scratch.file("binary.tlef", sample_gds());
     inputs.techlef = Some(path.clone());
@@ -406,7 +364,7 @@ fn a_techlef_of_binary_bytes_is_refused() {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_layer_map_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.map = Some(scratch.path("absent.map"));
     refused(&inputs.run(), &scratch.path("absent.map"));
@@ -414,7 +372,7 @@ fn a_missing_layer_map_is_refused() {
 
 #[test]
 fn an_empty_layer_map_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let path = scratch.file("empty.map", "");
     inputs.map = Some(path.clone());
@@ -423,7 +381,7 @@ fn an_empty_layer_map_is_refused() {
 
 #[test]
 fn a_layer_map_of_comments_only_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let path = scratch.file("comments.map", "# nothing but a comment\n\n");
     inputs.map = Some(path.clone());
@@ -432,7 +390,7 @@ fn a_layer_map_of_comments_only_is_refused() {
 
 #[test]
 fn a_layer_map_truncated_inside_a_line_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let map = text(&kit_map());
     let cut = map.find("met1").unwrap() + "met1    LEFPIN,NET".len();
@@ -444,7 +402,7 @@ fn a_layer_map_truncated_inside_a_line_is_refused() {
 // the kit map cut after its li1, mcon and well lines, before met1
 #[test]
 fn a_layer_map_truncated_at_a_line_end_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let map = text(&kit_map());
     let path = scratch.file("short.map", &map[..map.find("\nmcon    VIA").unwrap() + 1]);
@@ -454,7 +412,7 @@ fn a_layer_map_truncated_at_a_line_end_is_refused() {
 
 #[test]
 fn a_garbled_layer_map_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.map = Some(case("map_garbled.map"));
     refused(&inputs.run(), &case("map_garbled.map"));
@@ -462,7 +420,7 @@ fn a_garbled_layer_map_is_refused() {
 
 #[test]
 fn a_layer_map_of_binary_bytes_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     let path = scratch.file("binary.map", sample_gds());
     inputs.map = Some(path.clone());
@@ -474,7 +432,7 @@ fn a_layer_map_of_binary_bytes_is_refused() {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_specification_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.spec = scratch.path("absent.toml");
     refused(&inputs.run(), &inputs.spec);
@@ -482,7 +440,7 @@ fn a_missing_specification_is_refused() {
 
 #[test]
 fn an_empty_specification_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.spec = scratch.file("empty.toml", "");
     refused(&inputs.run(), &inputs.spec);
@@ -490,7 +448,7 @@ fn an_empty_specification_is_refused() {
 
 #[test]
 fn a_truncated_specification_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.spec = scratch.file("half.toml", first_half(&text(&arith_spec())));
     refused(&inputs.run(), &inputs.spec);
@@ -498,7 +456,7 @@ fn a_truncated_specification_is_refused() {
 
 #[test]
 fn a_garbled_specification_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.spec = case("spec_garbled.toml");
     refused(&inputs.run(), &inputs.spec);
@@ -506,7 +464,7 @@ fn a_garbled_specification_is_refused() {
 
 #[test]
 fn a_specification_of_binary_bytes_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.spec = scratch.file("binary.toml", sample_gds());
     refused(&inputs.run(), &inputs.spec);
@@ -530,7 +488,7 @@ fn an_unknown_or_missing_specification_layer_names_its_key() {
         ("substrate = \"pwell\"", "substrate = \"pwel\"", "wells.substrate: pwel is not a layer"),
     ];
     for (old, new, says) in cases {
-        let scratch = Scratch::new();
+        let scratch = Scratch::new("inputs");
         let mut inputs = Inputs::new(&scratch);
         inputs.spec = spec_with(&scratch, old, new);
         let output = inputs.run();
@@ -545,7 +503,7 @@ fn an_unknown_or_missing_specification_layer_names_its_key() {
 // ------------------------------------------------------------
 #[test]
 fn a_kit_that_is_not_installed_names_its_techlef() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let mut inputs = Inputs::new(&scratch);
     inputs.spec = case("spec_nokit.toml");
     let techlef = pdk_root().join("nokit/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
@@ -554,7 +512,7 @@ fn a_kit_that_is_not_installed_names_its_techlef() {
 
 #[test]
 fn an_unknown_check_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let output = Inputs::new(&scratch).command(&["--only", "nosuchcheck"]).output().unwrap();
     assert_eq!(output.status.code(), Some(2));
     assert!(String::from_utf8_lossy(&output.stderr).contains("nosuchcheck"));
@@ -562,7 +520,7 @@ fn an_unknown_check_is_refused() {
 
 #[test]
 fn no_pdk_root_and_no_techlef_is_refused() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("inputs");
     let inputs = Inputs::new(&scratch);
     let output = inputs.command(&[]).env_remove("PDK_ROOT").output().unwrap();
     refused(&output, &inputs.spec);

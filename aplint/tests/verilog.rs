@@ -1,64 +1,22 @@
 // ------------------------------------------------------------
 // verilog.rs: aplint verilog on a small and the kit Liberty
 // ------------------------------------------------------------
+mod common;
+
+use common::{case, pdk_root, Scratch};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 // ------------------------------------------------------------
 // Files
 // ------------------------------------------------------------
-fn repository() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("..")
-}
-
-fn case(name: &str) -> PathBuf {
-    repository().join("tests/cases").join(name)
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT")
-        .filter(|root| !root.is_empty())
-        .map(PathBuf::from)
-        .unwrap_or_else(|| PathBuf::from("/opt/pdk"))
-}
-
 fn kit_liberty() -> PathBuf {
     pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 }
 
 fn text(path: &Path) -> String {
     std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{}: {}", path.display(), e))
-}
-
-// one folder a test, removed when the test ends
-struct Scratch(PathBuf);
-
-impl Scratch {
-    fn new() -> Scratch {
-        static COUNT: AtomicUsize = AtomicUsize::new(0);
-        let number = COUNT.fetch_add(1, Ordering::SeqCst);
-        let dir = std::env::temp_dir().join(format!("aplint-verilog-{}-{}", std::process::id(), number));
-        std::fs::create_dir_all(&dir).unwrap();
-        Scratch(dir)
-    }
-
-    fn path(&self, name: &str) -> PathBuf {
-        self.0.join(name)
-    }
-
-    fn file(&self, name: &str, text: &str) -> PathBuf {
-        let path = self.path(name);
-        std::fs::write(&path, text).unwrap();
-        path
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
 }
 
 fn verilog(liberty: &Path, out: &Path) -> Output {
@@ -160,7 +118,7 @@ fn two_cells(scratch: &Scratch) -> Vec<PathBuf> {
 
 #[test]
 fn the_two_cells_are_modelled() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     two_cells(&scratch);
 }
 
@@ -215,7 +173,7 @@ endmodule
 fn the_models_compile_and_keep_their_delays_in_iverilog() {
     let iverilog = tool("iverilog");
     let vvp = tool("vvp");
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let mut sources = two_cells(&scratch);
     sources.push(scratch.file("bench.v", BENCH));
     let image = scratch.path("bench.vvp");
@@ -236,7 +194,7 @@ fn the_models_compile_and_keep_their_delays_in_iverilog() {
 // ------------------------------------------------------------
 #[test]
 fn a_missing_liberty_gives_exit_2() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let missing = scratch.path("absent.lib");
     let output = verilog(&missing, &scratch.path("verilog"));
     refused(&output, &format!("{}: cannot read", missing.display()));
@@ -245,7 +203,7 @@ fn a_missing_liberty_gives_exit_2() {
 
 #[test]
 fn an_empty_liberty_gives_exit_2() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let empty = scratch.file("empty.lib", "\n");
     refused(&verilog(&empty, &scratch.path("verilog")), &format!("{}: the file is empty", empty.display()));
     let comment = scratch.file("comment.lib", "/* no library */\n");
@@ -254,7 +212,7 @@ fn an_empty_liberty_gives_exit_2() {
 
 #[test]
 fn a_missing_semicolon_gives_exit_2() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let garbled = case_with(&scratch, "time_unit : \"1ns\";", "time_unit : \"1ns\"");
     let output = verilog(&garbled, &scratch.path("verilog"));
     refused(&output, &format!("{}: line 6: missing semicolon after attribute time_unit", garbled.display()));
@@ -263,7 +221,7 @@ fn a_missing_semicolon_gives_exit_2() {
 
 #[test]
 fn a_short_values_row_gives_exit_2() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let short = case_with(&scratch, "\"0.159, 0.160, 0.161\", \\", "\"0.159, 0.160\", \\");
     let output = verilog(&short, &scratch.path("verilog"));
     refused(&output, "cell_fall (delay_3x3): values row 2 has 2 entries for 3 index points");
@@ -272,14 +230,14 @@ fn a_short_values_row_gives_exit_2() {
 
 #[test]
 fn a_garbled_number_gives_exit_2() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let garbled = case_with(&scratch, "\"0.119, 0.120, 0.121\", \\", "\"0.119, 0.l20, 0.121\", \\");
     refused(&verilog(&garbled, &scratch.path("verilog")), "cell_rise (delay_3x3): values row 2 entry 2 \"0.l20\" is not a number");
 }
 
 #[test]
 fn an_output_without_a_function_gives_exit_2() {
-    let scratch = Scratch::new();
+    let scratch = Scratch::new("verilog");
     let bare = case_with(&scratch, "function : \"A&B\";", "");
     refused(&verilog(&bare, &scratch.path("verilog")), "cell AND2_X1: output Y has no function");
 }

@@ -72,6 +72,17 @@ fn area(path: &Path, cell: &str) -> Input<f64> {
     Ok(w as f64 * h as f64 / (UNITS_PER_UM as f64 * UNITS_PER_UM as f64))
 }
 
+// the items named on the command line, or every item where none is named
+fn chosen<'a, T>(all: &'a [T], names: &[String], name: impl Fn(&T) -> &String, what: &str, path: &Path) -> Input<Vec<&'a T>> {
+    if names.is_empty() {
+        return Ok(all.iter().collect());
+    }
+    names
+        .iter()
+        .map(|n| all.iter().find(|item| name(item) == n).ok_or_else(|| InputError::new(path, format!("no {} {}", what, n))))
+        .collect()
+}
+
 fn centre(corner: &Corner) -> (usize, usize) {
     (corner.slews.len() / 2, corner.loads.len() / 2)
 }
@@ -258,24 +269,8 @@ pub fn characterise(options: &Options) -> Input<Summary> {
         return Err(InputError::new(&models, "the kit's combined models are missing"));
     }
 
-    let cells: Vec<&Cell> = if options.cells.is_empty() {
-        description.cells.iter().collect()
-    } else {
-        let mut chosen = Vec::new();
-        for name in &options.cells {
-            chosen.push(description.cells.iter().find(|c| &c.name == name).ok_or_else(|| InputError::new(&options.library, format!("no cell {}", name)))?);
-        }
-        chosen
-    };
-    let corners: Vec<&Corner> = if options.corners.is_empty() {
-        description.corners.iter().collect()
-    } else {
-        let mut chosen = Vec::new();
-        for name in &options.corners {
-            chosen.push(description.corners.iter().find(|c| &c.name == name).ok_or_else(|| InputError::new(&options.library, format!("no corner {}", name)))?);
-        }
-        chosen
-    };
+    let cells = chosen(&description.cells, &options.cells, |c| &c.name, "cell", &options.library)?;
+    let corners = chosen(&description.corners, &options.corners, |c| &c.name, "corner", &options.library)?;
 
     // netlists and areas
     let mut works = Vec::new();
