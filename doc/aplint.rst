@@ -510,3 +510,118 @@ kept side states, and the longest waiting deck starts first. Each point
 writes its measurements to a file of its own (``point00000.txt``), which
 ends with a line ``end``.
 
+7.4 Cost
+~~~~~~~~
+
+The figures below are those of ``make liberty`` for the four central cells
+at both corners, the run that wrote the committed Liberty, on the machine's
+8 cores with nothing else running, and of the same command in ``.ci/run``
+bound to 2 cores (``taskset -c 0,1``), where ``--jobs`` follows the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - ngspice processes (model loads)
+     - Transients
+     - Operating points
+     - Wall time
+     - Summed process time
+   * - 8
+     - 38
+     - 14,050
+     - 152
+     - 704 s
+     - 5,039 s
+   * - 2
+     - 38
+     - 14,050
+     - 152
+     - TWO_WALL
+     - TWO_SUM
+
+A model load takes 7 to 11 s of a process's time, so the 38 loads take
+about 7% of it, and a transient takes 0.4 to 0.6 s on the mean in the ss
+decks of CMP42_X1 and RBA_X1. The slowest side state at the heaviest load
+differs from the centre's at 66 of the 228 arcs over both corners (25 of
+CMP42_X1's 84 and 38 of RBA_X1's 84). Running both raises the transients
+from 11,092, in an earlier run of the same cells that kept only the
+centre's pick, to 14,050. With only the centre's pick, signoff's arcs check
+found four arcs of RBA_X1's SN whose slowest side state under a heavy load
+was 27% to 39% slower than the table.
+
+7.5 RC extraction against C-only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+FA_X1 was characterised at tt on both extractions of its layout with the
+commands below, the RC netlist written by ``signoff extract`` from a
+configuration that differs from signoff/arith.toml only by
+``parasitics = "rc"``. ::
+
+    build/target/release/aplint characterise --library cells/lib/library.toml \
+        --netlist 'build/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
+        --out build/rc/lib_c --work build/rc/char_c --cell FA_X1 --corner tt_025C_1v80
+    build/target/release/aplint characterise --library cells/lib/library.toml \
+        --netlist 'build/rc/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
+        --out build/rc/lib_rc --work build/rc/char_rc --cell FA_X1 --corner tt_025C_1v80
+
+The results are below, each table point of the RC Liberty taken against
+the same point of the C-only one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - C-only
+     - RC
+   * - Delays, RC over C-only
+     - 
+     - 5.7% higher in the mean, −0.1% to +10.2%
+   * - Slews, RC over C-only
+     - 
+     - 10.8% higher in the mean, +3.6% to +16.7%
+   * - Slowest delay at the centre point
+     - 582 ps
+     - 628 ps
+   * - Transients, summed process time
+     - 881, 114 s
+     - 832, 391 s
+   * - Wall time on 8 cores (4 processes)
+     - 49 s
+     - 168 s
+
+A transient of the RC netlist takes about 4.6 times as long as one of the
+C-only netlist (0.43 s against 0.093 s, model loads left out). The library
+on RC would take about 17,000 to 23,000 s of process time, over two hours
+on 2 cores, so the library stays on the C-only netlist, whose whole
+``.ci/run`` already takes CI_TWO on 2 cores.
+
+8. Verilog models
+-----------------
+
+``aplint verilog`` writes one functional model ``CELL.v`` for every cell of
+a Liberty file, and ``make verilog`` runs it on the typical Liberty::
+
+    build/target/release/aplint verilog --liberty build/lib/arith__tt_025C_1v80.lib \
+        --out build/verilog
+
+Each model has one input or output port for every pin, in the Liberty's
+order, one continuous assignment for every output from its Liberty
+function, and a ``specify`` block with one path ``(IN => OUT) = (RISE,
+FALL)`` for each input and output that a timing group joins. RISE and
+FALL are cell_rise and cell_fall at the table's centre point in ns, the
+greater of the two timing groups where the output is not unate in the
+input. The file's first lines name the Liberty that it was written from.
+Liberty binds exclusive or ahead of and, and Verilog the other way round,
+so the writer parses each function and adds parentheses where the two
+meet. An unknown operator, a function of a pin that is not an input, a
+timing group without a related pin or a table without a centre point is
+an input error, and a missing or garbled Liberty gives exit status 2
+before any file is written.
+
+aplint reads Liberty with a reader of its own. It takes groups, simple and
+complex attributes, comments and line continuations, and a missing
+semicolon, an unterminated string, comment or group, a values row shorter
+or longer than its index, an index that does not increase, and a number
+that does not parse (nan and inf among them) are input errors with their
+line. It reads the kit's 13 MB typical Liberty in about 0.2 s.

@@ -11,7 +11,7 @@ use std::path::Path;
 pub const LEAD: f64 = 50e-12;
 
 // A largest step of 5 ps keeps a 37 ps output slew within 1% of a 0.5 ps
-// run; the kit's default truncation control alone reads it 6% slow. Points
+// run, where a largest step of 20 ps reads it 6% to 11% slow. Points
 // after the fastest input slew of a load take a tenth of the least output
 // slew that the fastest gave, up to 100 ps, because slow edges need no
 // finer steps and they dominate the run time.
@@ -29,7 +29,7 @@ pub const SETTLED: f64 = 0.05;
 pub const LIMIT: f64 = 40e-9;
 
 // ngspice's default gmin of 1e-12 S from every junction to ground would
-// make four fifths of a cell's leakage at rest, so it is taken far lower.
+// make three quarters of a cell's leakage at rest, so it is taken far lower.
 pub const GMIN: f64 = 1e-15;
 
 // 20% to 80% of the swing is 0.6 of a straight ramp
@@ -43,9 +43,9 @@ pub enum Step {
     Uses,
 }
 
-// One transient. Energy points run until the input ramp has ended, so that
-// the supply's charge holds every current of the edge; the others stop once
-// the outputs have settled.
+// One transient. The others stop once the outputs have settled, but energy
+// points run until the input ramp has ended and then on to twice that time,
+// so that the supply's charge holds every current of the edge.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {
     pub stimulus: Stimulus,
@@ -80,7 +80,7 @@ pub fn state_file(state: u32) -> String {
 
 // the ports of the netlist's subcircuit, in its order
 pub fn ports(netlist: &Path, text: &str, cell: &Cell) -> Input<Vec<String>> {
-    let wanted = format!("{}", cell.name.to_lowercase());
+    let wanted = cell.name.to_lowercase();
     let line = text
         .lines()
         .find(|l| {
