@@ -24,7 +24,7 @@ export CARGO_TARGET_DIR := $(CURDIR)/build/target
 APLINT  := build/target/release/aplint
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all cells extract liberty verilog benches aplint lint kit-list kit-list-hdll sizing models test signoff check clean
+.PHONY: all cells extract liberty verilog benches aplint lint kit-list kit-list-hdll sizing rc-study models test signoff check clean
 .DELETE_ON_ERROR:
 
 all: aplint cells extract liberty verilog benches lint
@@ -147,6 +147,22 @@ sizing:
 	python3 cells/CMP42_X1/sizing.py
 	python3 cells/SRBA_X1P/sizing.py
 	python3 cells/RBA_X1/sizing.py
+
+# FA_X1 at tt on the RC extraction beside the C-only one, each on its own
+# decks; not part of CI
+RC_CONFIG := build/rc/arith_rc.toml
+CHARACTERISE_FA := $(APLINT) characterise --library cells/lib/library.toml \
+    --lef 'build/lef/{cell}.lef' --cell FA_X1 --corner tt_025C_1v80
+
+rc-study: $(APLINT) build/gds/FA_X1.gds build/lef/FA_X1.lef build/extracted/FA_X1.spice
+	mkdir -p build/rc
+	printf '%s\n' 'kind = "cells"' 'kit  = "sky130"' '[library]' 'cells      = ["FA_X1"]' \
+	    'layout     = "build/gds/{cell}.gds"' 'schematic  = "cells/{cell}/{cell}.spice"' \
+	    'parasitics = "rc"' > $(RC_CONFIG)
+	signoff extract $(RC_CONFIG) FA_X1 --out build/rc/log --to build/rc/extracted
+	$(CHARACTERISE_FA) --netlist 'build/extracted/{cell}.spice' --out build/rc/lib_c --work build/rc/char_c
+	$(CHARACTERISE_FA) --netlist 'build/rc/extracted/{cell}.spice' --out build/rc/lib_rc --work build/rc/char_rc
+	python3 lib/compare.py build/rc/lib_c/arith__tt_025C_1v80.lib build/rc/lib_rc/arith__tt_025C_1v80.lib FA_X1
 
 # ------------------------------------------------------------
 # Functional models against the equations, every input vector

@@ -553,41 +553,33 @@ was 27% to 39% slower than the table.
 7.5 RC extraction against C-only
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-FA_X1 was characterised at tt on both extractions of its layout with the
-commands below, the RC netlist written by ``signoff extract`` from a
+FA_X1 was characterised at tt on both extractions of its layout by ``make
+rc-study``, each on the characteriser's own decks. The target writes a
 configuration that differs from signoff/arith.toml only by
-``parasitics = "rc"``. ::
+``parasitics = "rc"``, extracts the RC netlist with ``signoff extract``,
+characterises FA_X1 on each netlist and compares every table point of the
+two Liberty files with lib/compare.py.
 
-    build/target/release/aplint characterise --library cells/lib/library.toml \
-        --netlist 'build/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
-        --out build/rc/lib_c --work build/rc/char_c --cell FA_X1 --corner tt_025C_1v80
-    build/target/release/aplint characterise --library cells/lib/library.toml \
-        --netlist 'build/rc/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
-        --out build/rc/lib_rc --work build/rc/char_rc --cell FA_X1 --corner tt_025C_1v80
-
-The results are below, each table point of the RC Liberty taken against
-the same point of the C-only one.
+Taken point by point against the C-only Liberty, the RC Liberty's delays
+are 5.7% higher in the mean (−0.1% to +10.2%) and its slews 10.8% higher
+(+3.6% to +16.7%). The slowest delay at the centre point is 582.4 ps on
+the C-only netlist and 627.6 ps on the RC one. The cost of the two runs is
+below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - C-only
-     - RC
-   * - Delays, RC over C-only
-     - 
-     - 5.7% higher in the mean, −0.1% to +10.2%
-   * - Slews, RC over C-only
-     - 
-     - 10.8% higher in the mean, +3.6% to +16.7%
-   * - Slowest delay at the centre point
-     - 582 ps
-     - 628 ps
-   * - Transients, summed process time
-     - 881, 114 s
-     - 832, 391 s
-   * - Wall time on 8 cores (4 processes)
+   * - Netlist
+     - Transients
+     - Summed process time
+     - Wall time on 8 cores (4 processes)
+   * - C-only
+     - 881
+     - 114 s
      - 49 s
+   * - RC
+     - 832
+     - 391 s
      - 168 s
 
 A transient of the RC netlist takes about 4.6 times as long as one of the
