@@ -464,21 +464,21 @@ are listed below.
      - delay from 50% of the input to the last 50% crossing of the output,
        slew from 20% to 80% of the output
    * - Supplies
-     - VPWR and VPB on one source, VGND and VNB at 0 V; inputs are held by
-       their own sources
+     - VPWR and VPB on one source, and VGND and VNB at 0 V. Each input has
+       a source of its own.
    * - Integration
-     - ``method=gear`` and a largest step of 5 ps; at every load the points
-       after the fastest slew take a tenth of the least output slew that
-       the fastest gave, from 5 ps to 100 ps
+     - ``method=gear``, gmin 1e-15 S and a largest step of 5 ps. At every
+       load the points after the fastest slew take a tenth of the least
+       output slew that the fastest gave, from 5 ps to 100 ps.
    * - End of a run
-     - when the input ramp has ended and every switched output is within
-       5% of its rail; an energy run then goes on to twice that time
+     - When the input ramp has ended and every switched output is within
+       5% of its rail. An energy run then goes on to twice that time.
    * - Side state
-     - every stimulus of every input is run at the centre point (fourth
-       slew, fourth load) and at the centre slew and the heaviest load; for
+     - Every stimulus of every input is run at the centre point (fourth
+       slew, fourth load) and at the centre slew and the heaviest load. For
        each arc (output, input, sense, output edge) the slowest side state
        at each of the two points is kept, and at every table point the
-       slower of the kept states gives the delay, slew and energy
+       slower of the kept states gives the delay, slew and energy.
    * - Internal energy
      - the supply's energy less its leakage over the run and less
        C_load V V_out for each rising output, at the first, centre and
@@ -514,29 +514,26 @@ ends with a line ``end``.
 ~~~~~~~~
 
 The figures below are those of ``make liberty`` for the four central cells
-at both corners, the run that wrote the committed Liberty, on the machine's
-8 cores with nothing else running, and of the same command in ``.ci/run``
-bound to 2 cores (``taskset -c 0,1``), where ``--jobs`` follows the cores.
+at both corners. The first row is the run that wrote the committed
+Liberty, on the machine's 8 cores while other work shared them. The other
+two are the same step in ``.ci/run`` on a clean clone, once on 8 cores and
+once bound to 2 (``taskset -c 0,1``), where ``--jobs`` follows the cores.
+Every run has 38 ngspice processes, each with one model load, 14,050
+transients and 152 operating points.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cores
-     - ngspice processes (model loads)
-     - Transients
-     - Operating points
+   * - Run
      - Wall time
      - Summed process time
-   * - 8
-     - 38
-     - 14,050
-     - 152
+   * - ``make liberty``, 8 cores
      - 704 s
      - 5,039 s
-   * - 2
-     - 38
-     - 14,050
-     - 152
+   * - ``.ci/run``, 8 cores
+     - 653 s
+     - 4,756 s
+   * - ``.ci/run``, 2 cores
      - TWO_WALL
      - TWO_SUM
 

@@ -1106,10 +1106,11 @@ the kit's 7.3 pW for fa_1.
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 signoff's logic, liberty and arcs checks pass for the four cells at both
-corners on these files: every delay and slew table at its checked grid
-point and bends is within 5% or 2 ps of ngspice at its slowest side state,
-and pin capacitance, leakage and energy are within the check's factor of
-1.35. Two values are also compared with second simulations of FA_X1 at tt
+corners on these files. At its checked grid point and bends every delay
+table is within 5% or 2 ps of ngspice at the slowest side state, and every
+slew table within 5% or 2 ps of the slews that ngspice gives over the side
+states. Pin capacitance, leakage and energy are within the check's factor
+of 1.35. Two values are also compared with second simulations of FA_X1 at tt
 by tests/test_char_second_sim.py, which reads the waveforms of
 hand-written decks itself. The figures below are from that test's run on
 this landing.
