@@ -458,8 +458,10 @@ are listed below.
      - the seven index points of the same tables, 0.0005 to 0.156565 pF at
        tt and 0.0005 to 0.341044 pF at ss, on every output at once
    * - Driver
-     - a straight ramp, 0% to 100% in the slew over 0.6, after a 50 ps
-       lead, from the operating point of the initial inputs
+     - A straight ramp, 0% to 100% in the slew over 0.6, after a 50 ps
+       lead, from the operating point of the initial inputs. Each Liberty
+       file declares this ramp as its default normalized_driver_waveform,
+       beside its thresholds.
    * - Thresholds
      - delay from 50% of the input to the last 50% crossing of the output,
        slew from 20% to 80% of the output

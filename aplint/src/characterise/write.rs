@@ -61,6 +61,31 @@ fn table(out: &mut String, kind: &str, template: &str, index: (&[f64], &[f64]), 
     writeln!(out, "{}}}", pad).unwrap();
 }
 
+// The straight ramp of every run as the library's default driver: the time
+// (ns) at which it crosses 0, 50% and 100% for each input slew
+fn driver(out: &mut String, corner: &Corner) {
+    let n1 = corner.slews.len();
+    writeln!(out, "    lu_table_template (\"driver_ramp\") {{").unwrap();
+    writeln!(out, "        variable_1 : \"input_net_transition\";").unwrap();
+    writeln!(out, "        variable_2 : \"normalized_voltage\";").unwrap();
+    writeln!(out, "        index_1 (\"{}\");", (1..=n1).map(|i| i.to_string()).collect::<Vec<_>>().join(", ")).unwrap();
+    writeln!(out, "        index_2 (\"1, 2, 3\");").unwrap();
+    writeln!(out, "    }}").unwrap();
+    let rows: Vec<String> = corner
+        .slews
+        .iter()
+        .map(|s| {
+            let full = s / super::deck::SLEW_SHARE;
+            format!("\"0, {:.7}, {:.7}\"", full / 2.0, full)
+        })
+        .collect();
+    writeln!(out, "    normalized_driver_waveform (\"driver_ramp\") {{").unwrap();
+    writeln!(out, "        index_1 (\"{}\");", list(&corner.slews)).unwrap();
+    writeln!(out, "        index_2 (\"0, 0.5, 1\");").unwrap();
+    writeln!(out, "        values ({});", rows.join(", \\\n                ")).unwrap();
+    writeln!(out, "    }}").unwrap();
+}
+
 // `energy` holds the slew and load index positions of the energy tables
 pub fn liberty(library: &str, source: &str, corner: &Corner, energy_points: (&[usize], &[usize]), cells: &[CellView]) -> String {
     let mut out = String::new();
@@ -111,6 +136,7 @@ pub fn liberty(library: &str, source: &str, corner: &Corner, energy_points: (&[u
     }
     writeln!(out, "    slew_derate_from_library : 1;").unwrap();
     writeln!(out, "    default_max_transition : {};", slowest_slew).unwrap();
+    driver(&mut out, corner);
     writeln!(out, "    lu_table_template (\"{}\") {{", delay).unwrap();
     writeln!(out, "        variable_1 : \"input_net_transition\";").unwrap();
     writeln!(out, "        variable_2 : \"total_output_net_capacitance\";").unwrap();
@@ -231,6 +257,15 @@ mod tests {
         assert_eq!(lines[2], "index_2 (\"0.001, 0.002, 0.004\");");
         assert_eq!(lines[3], "values (\"1.0, 2.0, 3.0\", \\");
         assert_eq!(lines[4], "\"4.0, 5.0, 6.0\");");
+    }
+
+    #[test]
+    fn the_driver_is_the_runs_straight_ramp() {
+        // 0.01 ns from 20% to 80% is 0.016667 ns from 0 to 100%
+        let mut out = String::new();
+        driver(&mut out, &corner());
+        assert!(out.contains("values (\"0, 0.0083333, 0.0166667\", \\\n                \"0, 0.0833333, 0.1666667\");"), "{}", out);
+        assert!(out.contains("index_1 (\"0.01, 0.1\");"));
     }
 
     #[test]
