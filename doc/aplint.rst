@@ -536,8 +536,8 @@ transients and 152 operating points.
      - 653 s
      - 4,756 s
    * - ``.ci/run``, 2 cores
-     - TWO_WALL
-     - TWO_SUM
+     - 2,110 s
+     - 4,215 s
 
 A model load takes 7 to 11 s of a process's time, so the 38 loads take
 about 7% of it, and a transient takes 0.4 to 0.6 s on the mean in the ss
@@ -582,10 +582,12 @@ below.
      - 168 s
 
 A transient of the RC netlist takes about 4.6 times as long as one of the
-C-only netlist (0.43 s against 0.093 s, model loads left out). The library
-on RC would take about 17,000 to 23,000 s of process time, over two hours
-on 2 cores, so the library stays on the C-only netlist, whose whole
-``.ci/run`` already takes CI_TWO on 2 cores.
+C-only netlist (0.43 s against 0.093 s, model loads left out). The whole
+``.ci/run`` takes 49.1 min on 2 cores with the C-only netlist, of which
+characterisation takes 35.2 min. On RC, characterisation alone would take
+about 150 min on 2 cores, before signoff's checks simulate the slower
+netlist too, so CI could not end within 60 minutes on 2 cores and the
+library stays on the C-only netlist.
 
 8. Verilog models
 -----------------

@@ -88,7 +88,7 @@ The findings, their fixes and their status are listed below.
        for each of its input pins) and steps through 14,050 transients and
        152 operating points with ``alter`` in ``.control``, each point's
        measurements in a file of its own. It took 704 s on 8 cores and
-       TWO_WALL on 2 (aplint manual, Section 7.4), and the CI budget below
+       2,110 s on 2 (aplint manual, Section 7.4), and the CI budget below
        is re-based on measured times.
      - Closed.
    * - R4. Signal pins on met1 are not judged, or are failed falsely
@@ -283,16 +283,16 @@ landing, once on the machine's 8 cores and once bound to 2 cores with
        LEF and extraction, characterisation, Verilog, bench decks and
        aplint on the library
      - 730 s
-     - TWO_BUILD
+     - 2,260 s
      - 15 and 49 min
    * - of which characterisation, two corners
      - 653 s
-     - TWO_WALL
+     - 2,110 s
      - 10 and 40 min
    * - ``make check``: models, cargo and Python tests, the two kit lists
        and ``signoff run`` whole
      - 319 s
-     - TWO_CHECK
+     - 689 s
      - 17 and 34 min
    * - The block and its kit-only twin
      - not built
@@ -300,5 +300,5 @@ landing, once on the machine's 8 cores and once bound to 2 cores with
      - 8 and 20 min
    * - Whole ``.ci/run``
      - 1,049 s (17.5 min)
-     - TWO_TOTAL
+     - 2,949 s (49.1 min)
      - 40 and 103 min
