@@ -520,6 +520,8 @@ at both corners. The first row is the run that wrote the committed
 Liberty, on the machine's 8 cores while other work shared them. The other
 two are the same step in ``.ci/run`` on a clean clone, once on 8 cores and
 once bound to 2 (``taskset -c 0,1``), where ``--jobs`` follows the cores.
+Both were of this landing's code before each Liberty file declared its
+driver waveform, which adds lines to the header and changes no run.
 Every run has 38 ngspice processes, each with one model load, 14,050
 transients and 152 operating points.
 
@@ -530,8 +532,8 @@ transients and 152 operating points.
      - Wall time
      - Summed process time
    * - ``make liberty``, 8 cores
-     - 704 s
-     - 5,039 s
+     - 761 s
+     - 5,521 s
    * - ``.ci/run``, 8 cores
      - 653 s
      - 4,756 s

@@ -87,9 +87,9 @@ The findings, their fixes and their status are listed below.
        processes (a side-state process for each cell and corner, then one
        for each of its input pins) and steps through 14,050 transients and
        152 operating points with ``alter`` in ``.control``, each point's
-       measurements in a file of its own. It took 704 s on 8 cores and
-       2,110 s on 2 (aplint manual, Section 7.4), and the CI budget below
-       is re-based on measured times.
+       measurements in a file of its own. In ``.ci/run`` it took 653 s on
+       8 cores and 2,110 s on 2 (aplint manual, Section 7.4), and the CI
+       budget below is re-based on measured times.
      - Closed.
    * - R4. Signal pins on met1 are not judged, or are failed falsely
      - Medium
@@ -268,9 +268,11 @@ CI budget
 ---------
 
 The table below replaces the estimates of the architecture's budget with
-the times of ``.ci/run`` on a clean clone with an empty HOME at this
-landing, once on the machine's 8 cores and once bound to 2 cores with
-``taskset -c 0,1``. The block and its kit-only twin are not built yet.
+the times of ``.ci/run`` on a clean clone with an empty HOME, once on the
+machine's 8 cores and once bound to 2 cores with ``taskset -c 0,1``. Both
+runs were of this landing's code before each Liberty file declared its
+driver waveform, which adds lines to the header and changes no run. The
+block and its kit-only twin are not built yet.
 
 .. list-table::
    :header-rows: 1
