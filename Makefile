@@ -81,7 +81,7 @@ $(LIBERTY) &: $(APLINT) cells/lib/library.toml $(CELLS:%=build/extracted/%.spice
 	tail -1 build/char/characterise.log
 
 # the datasheet's table of Liberty figures
-build/doc/liberty_summary.rst: lib/summary.py $(LIBERTY)
+build/doc/liberty_summary.rst: lib/summary.py lib/liberty.py $(LIBERTY)
 	mkdir -p build/doc
 	python3 lib/summary.py $(LIBERTY) > $@
 

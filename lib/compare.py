@@ -2,8 +2,8 @@
 # -- compare.py: one cell's tables in two Liberty files ----------------------
 
 import sys
-from pathlib import Path
 
+import liberty
 import summary
 
 DELAYS = ("cell_rise", "cell_fall")
@@ -12,20 +12,18 @@ SLEWS  = ("rise_transition", "fall_transition")
 
 def tables(path, cell):
     """{(related pin, output, sense, table): values} of one cell."""
-    text = Path(path).read_text()
-    library = summary.groups(text, "library")
-    if len(library) != 1:
-        raise summary.SummaryError(f"{path}: not one library group")
-    cells = dict(summary.groups(library[0][1], "cell"))
+    cells = {group.name: group for group in summary.library(path).all("cell")}
     if cell not in cells:
         raise summary.SummaryError(f"{path}: no cell {cell}")
     found = {}
-    for pin, body in summary.groups(cells[cell], "pin"):
-        for _, timing in summary.groups(body, "timing"):
-            arc = (summary.attribute(timing, "related_pin"), pin,
-                   summary.attribute(timing, "timing_sense"))
-            for kind in DELAYS + SLEWS:
-                found[arc + (kind,)] = summary.table(timing, kind)
+    try:
+        for pin in cells[cell].all("pin"):
+            for timing in pin.all("timing"):
+                arc = (timing.value("related_pin"), pin.name, timing.value("timing_sense"))
+                for kind in DELAYS + SLEWS:
+                    found[arc + (kind,)] = liberty.table(liberty.only(timing, kind))
+    except liberty.LibertyError as error:
+        raise summary.SummaryError(f"{path}: {error}") from None
     return found
 
 

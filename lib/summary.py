@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # -- summary.py: datasheet summary of the arith Liberty files -----------------
 
-import re
 import sys
 from pathlib import Path
+
+import liberty
 
 # bench point and balance region of the specification
 BENCH_SLEW   = 0.05
@@ -19,42 +20,12 @@ class SummaryError(Exception):
 # reader
 # ---------------------------------------------------------------------------
 
-def groups(text, kind):
-    """(argument, body) of every group of a kind at the top level of text."""
-    found = []
-    for match in re.finditer(rf"\b{kind}\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{{", text):
-        depth, at = 1, match.end()
-        while depth:
-            if at >= len(text):
-                raise SummaryError(f"{kind} ({match.group(1)}) is not closed")
-            depth += {"{": 1, "}": -1}.get(text[at], 0)
-            at += 1
-        found.append((match.group(1), text[match.end():at - 1]))
-    return found
-
-
-def attribute(body, name):
-    match = re.search(rf"\b{name}\s*:\s*\"?([^\";]*)\"?\s*;", body)
-    if not match:
-        raise SummaryError(f"no {name}")
-    return match.group(1)
-
-
-def numbers(text):
-    return [float(value) for value in text.replace("\\", " ").replace("\"", " ").replace(",", " ").split()]
-
-
-def table(body, kind):
-    found = groups(body, kind)
-    if len(found) != 1:
-        raise SummaryError(f"{len(found)} {kind} tables in one group")
-    inner = found[0][1]
-    rows = numbers(re.search(r"index_1\s*\(([^)]*)\)", inner).group(1))
-    columns = numbers(re.search(r"index_2\s*\(([^)]*)\)", inner).group(1))
-    values = numbers(re.search(r"values\s*\(([^)]*)\)", inner, re.DOTALL).group(1))
-    if len(values) != len(rows) * len(columns):
-        raise SummaryError(f"{kind} holds {len(values)} values, not {len(rows)} by {len(columns)}")
-    return rows, columns, [values[i * len(columns):(i + 1) * len(columns)] for i in range(len(rows))]
+def library(path):
+    """The library group of a Liberty file; a reader's error is a SummaryError."""
+    try:
+        return liberty.parse(Path(path).read_text())
+    except liberty.LibertyError as error:
+        raise SummaryError(f"{path}: {error}") from None
 
 
 def lookup(grid, slew, load):
@@ -69,26 +40,25 @@ def lookup(grid, slew, load):
 
 
 def cells(path):
-    text = Path(path).read_text()
-    library = groups(text, "library")
-    if len(library) != 1:
-        raise SummaryError(f"{path}: not one library group")
+    top = library(path)
     found = {}
-    for name, body in groups(library[0][1], "cell"):
-        pins = {}
-        arcs = []
-        for pin, pin_body in groups(body, "pin"):
-            direction = attribute(pin_body, "direction")
-            if direction == "input":
-                pins[pin] = float(attribute(pin_body, "capacitance"))
-            for _, timing in groups(pin_body, "timing"):
-                arcs.append({"arc": f"{attribute(timing, 'related_pin')}->{pin} "
-                                    f"{attribute(timing, 'timing_sense')[:3]}",
-                             "rise": table(timing, "cell_rise"),
-                             "fall": table(timing, "cell_fall")})
-        leakage = [float(attribute(group, "value")) for _, group in groups(body, "leakage_power")]
-        found[name] = {"pins": pins, "arcs": arcs, "leakage": leakage}
-    return attribute(library[0][1], "default_operating_conditions"), found
+    try:
+        for cell in top.all("cell"):
+            pins = {}
+            arcs = []
+            for pin in cell.all("pin"):
+                if pin.value("direction") == "input":
+                    pins[pin.name] = float(pin.value("capacitance"))
+                for timing in pin.all("timing"):
+                    arcs.append({"arc": f"{timing.value('related_pin')}->{pin.name} "
+                                        f"{timing.value('timing_sense')[:3]}",
+                                 "rise": liberty.table(liberty.only(timing, "cell_rise")),
+                                 "fall": liberty.table(liberty.only(timing, "cell_fall"))})
+            leakage = [float(group.value("value")) for group in cell.all("leakage_power")]
+            found[cell.name] = {"pins": pins, "arcs": arcs, "leakage": leakage}
+    except liberty.LibertyError as error:
+        raise SummaryError(f"{path}: {error}") from None
+    return top.value("default_operating_conditions"), found
 
 
 # ---------------------------------------------------------------------------

@@ -7,8 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tests"))
+sys.path[:0] = [str(ROOT / "tests"), str(ROOT / "lib")]
 import second_sim
+from liberty import only, parse, table
 
 LIBERTY = ROOT / "lib/arith__tt_025C_1v80.lib"
 NETLIST = ROOT / "build/extracted/FA_X1.spice"
@@ -38,84 +39,6 @@ OUTPUTS          = ("COUT", "SUM")
 # Liberty
 # ---------------------------------------------------------------------------
 
-TOKEN = re.compile(r"""\s*(?:
-      (?P<group>\w+)\s*\((?P<name>[^()]*)\)\s*\{
-    | (?P<simple>\w+)\s*:\s*(?P<value>"[^"]*"|[^;{}"]*?)\s*;
-    | (?P<complex>\w+)\s*\((?P<arguments>[^()]*)\)\s*;
-    | (?P<close>\})
-    )""", re.VERBOSE)
-
-
-class Group:
-    def __init__(self, kind, name):
-        self.kind       = kind
-        self.name       = name
-        self.attributes = {}
-        self.children   = []
-
-
-def unquote(text):
-    return text.strip().strip('"')
-
-
-def parse(text):
-    """The library group of a Liberty text, as a tree of groups."""
-    # Comments and continuations are blanked with their newlines kept, so
-    # that an error names the line of the file.
-    text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group().count("\n"), text,
-                  flags=re.DOTALL)
-    text = text.replace("\\\n", " \n")
-
-    root = Group("", "")
-    stack = [root]
-    position, end = 0, len(text.rstrip())
-    while position < end:
-        match = TOKEN.match(text, position)
-        if not match:
-            line = text.count("\n", 0, position) + 1
-            raise ValueError(f"unparsed Liberty text at line {line}")
-        position = match.end()
-
-        if match["group"]:
-            group = Group(match["group"], unquote(match["name"]))
-            stack[-1].children.append(group)
-            stack.append(group)
-        elif match["simple"]:
-            stack[-1].attributes[match["simple"]] = unquote(match["value"])
-        elif match["complex"]:
-            stack[-1].attributes[match["complex"]] = match["arguments"]
-        elif len(stack) == 1:
-            raise ValueError("unbalanced '}' in the Liberty text")
-        else:
-            stack.pop()
-
-    if len(stack) != 1 or [group.kind for group in root.children] != ["library"]:
-        raise ValueError("the Liberty text is not one closed library group")
-    return root.children[0]
-
-
-def only(group, kind, name=None, **attributes):
-    """The one child of group of this kind, name and attributes."""
-    found = [child for child in group.children
-             if child.kind == kind and name in (None, child.name)
-             and all(child.attributes.get(key) == value for key, value in attributes.items())]
-    if len(found) != 1:
-        wanted = " ".join([kind, name or ""] + [f"{key}={value}"
-                                                 for key, value in attributes.items()])
-        raise ValueError(f"{len(found)} groups {wanted.strip()} in {group.kind} {group.name}")
-    return found[0]
-
-
-def rows(group, key):
-    if key not in group.attributes:
-        raise ValueError(f"no {key} in {group.kind}")
-    try:
-        return [[float(field) for field in row.split(",")]
-                for row in re.findall(r'"([^"]*)"', group.attributes[key])]
-    except ValueError:
-        raise ValueError(f"malformed {key} in {group.kind}") from None
-
-
 def position(index, value):
     found = [i for i, entry in enumerate(index) if abs(entry - value) <= 1e-4 * value]
     if len(found) != 1:
@@ -128,15 +51,7 @@ def table_value(library, pin, kind, point, **arc):
     cell = only(library, "cell", CELL)
     output = only(cell, "pin", pin)
     owner = only(output, "timing" if "timing_sense" in arc else "internal_power", **arc)
-    table = only(owner, kind)
-
-    slews, loads, values = rows(table, "index_1"), rows(table, "index_2"), rows(table, "values")
-    if len(slews) != 1 or len(loads) != 1:
-        raise ValueError(f"malformed index in {kind}")
-    slews, loads = slews[0], loads[0]
-    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-        raise ValueError(f"{kind} values are not {len(slews)} x {len(loads)}")
-
+    slews, loads, values = table(only(owner, kind))
     row, column = position(slews, point[0]), position(loads, point[1])
     return values[row][column], (row, column), (len(slews), len(loads))
 

@@ -69,7 +69,7 @@ reads.
 | spec/ | aplint's specification file of the arith library |
 | cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder body, the arc study and library.toml (the cells' pins, functions and characterisation corners) in cells/lib |
 | benches/ | the own bench of each central cell beside its kit reference, which signoff runs after extraction; the decks are written by benches/generate.py (`make benches`) and their figures by benches/figures.py |
-| lef/, lib/, verilog/ | committed views, each equal to its rebuilt copy: Magic's LEF, the Liberty of `aplint characterise` and the Verilog of `aplint verilog`; lib/summary.py writes the datasheet's table of Liberty figures |
+| lef/, lib/, verilog/ | committed views, each equal to its rebuilt copy: Magic's LEF, the Liberty of `aplint characterise` and the Verilog of `aplint verilog`; lib/summary.py writes the datasheet's table of Liberty figures, on the Python scripts' Liberty reader lib/liberty.py |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
 | tests/ | tests of the sizing studies, of the benches and the Liberty and their second simulations, of the cell description, of aplint's reports and of the fault margins, and the exhaustive test of the Verilog models against the equations (tests/models, `make models`); tests/faults holds the fault patches that signoff plants, and tests/cases the hand-written inputs |
 | doc/ | datasheet, aplint manual, the summaries of the two kit lists and the design review table |
