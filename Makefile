@@ -95,7 +95,7 @@ $(VERILOG) &: $(APLINT) build/lib/arith__tt_025C_1v80.lib
 benches: $(DECKS)
 
 $(DECKS) &: benches/generate.py cells/lib/library.py cells/lib/library.toml \
-            cells/lib/study.py $(wildcard cells/*/*.spice)
+            $(wildcard cells/*/*.spice)
 	python3 benches/generate.py build/benches
 
 # ------------------------------------------------------------
@@ -140,9 +140,10 @@ kit-list-hdll: $(APLINT)
 # ------------------------------------------------------------
 # Design studies
 # ------------------------------------------------------------
-# pre-layout sizing of each cell on its schematic; each prints the table
-# that cells/CELL/sizing.txt holds
-sizing:
+# pre-layout sizing of each cell on its schematic, each candidate through
+# aplint characterise under build/sizing; each prints the table that
+# cells/CELL/sizing.txt holds
+sizing: $(APLINT)
 	python3 cells/FA_X1/sizing.py
 	python3 cells/CMP42_X1/sizing.py
 	python3 cells/SRBA_X1P/sizing.py

@@ -10,6 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent / "cells/lib")]
 import generate
+import library
 import study
 
 CIRCUITS = ("cell", "kit")
@@ -27,7 +28,7 @@ class FigureError(Exception):
 def expected(cell):
     """Names of the deck's measures: a delay an arc, and the energy, of each circuit."""
     return ([generate.measure_name(circuit, arc) for circuit in CIRCUITS
-             for arc in study.arcs(cell)]
+             for arc in library.arcs(cell)]
             + [f"{circuit}_energy" for circuit in CIRCUITS])
 
 
@@ -61,9 +62,9 @@ def read(cell, text):
 
 
 def delays(cell, values, circuit):
-    """Delays keyed as study.ratios and study.skews read them."""
+    """Delay of every arc and side state, keyed (slew, load, *arc)."""
     table = {}
-    for arc in study.arcs(cell):
+    for arc in library.arcs(cell):
         name = generate.measure_name(circuit, arc)
         if values[name] <= 0:
             raise FigureError(f"delay {name} is {values[name]:.4g} s, not positive")
@@ -74,17 +75,26 @@ def delays(cell, values, circuit):
     return table
 
 
+def slowest(cell, table):
+    """Slowest delay over the side states, keyed as study.ratios and study.skews read it."""
+    found = {}
+    for (_, _, output, pin, _, in_edge, out_edge), delay in table.items():
+        key = (output, pin, "pos" if in_edge == out_edge else "neg", out_edge)
+        found[key] = max(found.get(key, 0.0), delay)
+    return found
+
+
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 
 def summary(cell, values, circuit):
     table = delays(cell, values, circuit)
-    ratios = study.ratios(cell, table, generate.SLEW, generate.LOAD)
+    ratios = study.ratios(cell, slowest(cell, table))
     if not ratios:
         raise FigureError(f"no arc of {circuit} has both a rise and a fall")
     try:
-        skews = study.skews(cell, table, generate.SLEW, generate.LOAD)
+        skews = study.skews(cell, slowest(cell, table))
     except study.StudyError as error:
         raise FigureError(str(error)) from None
     energy = values[f"{circuit}_energy"]

@@ -7,7 +7,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells/lib"))
 import library
-import study
 
 # Every delay must end within half a step, which figures.py checks. The
 # slowest are those of the CMP42_X1 and RBA_X1 references at ss, 1.86 and
@@ -108,14 +107,14 @@ def sequence(cell):
 
 
 def arc_steps(cell):
-    """{arc: index of the step that drives it} for every arc of study.arcs."""
+    """{arc: index of the step that drives it} for every arc of library.arcs."""
     found = {}
     for index, (state, pin, side) in enumerate(sequence(cell)):
         edge = "rise" if state[pin] else "fall"
-        for arc in study.arcs(cell):
+        for arc in library.arcs(cell):
             if arc[1:4] == (pin, side, edge) and arc not in found:
                 found[arc] = index
-    missing = [arc for arc in study.arcs(cell) if arc not in found]
+    missing = [arc for arc in library.arcs(cell) if arc not in found]
     if missing:
         raise BenchError(f"{cell.name}: no step drives {missing[0]}")
     return found
@@ -153,7 +152,7 @@ def source(cell, pin, steps):
 
 
 def cell_instance(cell):
-    ports = study.ports((ROOT / cell.schematic).read_text(), cell.name)
+    ports = library.ports((ROOT / cell.schematic).read_text(), cell.name)
     nodes = [SUPPLIES[port].format(side="cell") if port in SUPPLIES
              else port.lower() if port in cell.inputs else f"cell_{port.lower()}"
              for port in ports]

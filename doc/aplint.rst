@@ -396,7 +396,9 @@ It writes ``build/lib/arith__tt_025C_1v80.lib`` and
 ``build/lib/arith__ss_100C_1v60.lib``, prints the side states that it
 picked for every arc, and ends with a line that counts the ngspice
 processes, transients and operating points and gives the wall time and
-the summed time of the processes. The options are listed below.
+the summed time of the processes. The sizing studies (``make sizing``) run
+the same command on each candidate's sized schematic, without a LEF and at
+their own slews and loads. The options are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +414,9 @@ the summed time of the processes. The options are listed below.
        ``.subckt`` must have exactly the cell's pins and VPWR, VGND, VPB
        and VNB. Required.
    * - ``--lef PATTERN``
-     - Each cell's LEF, whose SIZE gives the Liberty area. Required.
+     - Each cell's LEF, whose SIZE gives the Liberty area. Without it the
+       cell groups carry no area attribute, and the command prints a line
+       that says so. ``make liberty`` always gives it.
    * - ``--out DIR``
      - The folder of the Liberty files. Required.
    * - ``--work DIR``

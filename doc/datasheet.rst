@@ -143,13 +143,16 @@ three devices deep in both networks. The device sizes are given below.
 
 The sizes were chosen on the schematic before layout, by ``make sizing``
 (``python3 cells/FA_X1/sizing.py``), whose whole table is in
-cells/FA_X1/sizing.txt. The study runs on the arc study that every cell
-shares, cells/lib/study.py. It simulates every arc from A, B and CIN to
-SUM and COUT at input slews of 0.01 and 0.06 ns (20% to 80%) and loads of
-0.5 fF, 5 fF and the kit's largest load of the corner (156.6 fF at
-tt_025C_1v80, 341 fF at ss_100C_1v60) on every output. Each output edge
-takes its slowest state of the other inputs, and the rise over fall ratio is
-formed for each arc and unateness. The skew of Section 6.3 of the
+cells/FA_X1/sizing.txt. The study that every cell shares, cells/lib/study.py,
+runs ``aplint characterise`` on the schematic of each sizing and reads its
+figures from the Liberty written. The arcs from A, B and CIN to SUM and COUT
+are characterised at input slews of 0.01 and 0.06 ns (20% to 80%) and loads
+of 0.5 fF, 5 fF and the kit's largest load of the corner (156.6 fF at
+tt_025C_1v80, 341 fF at ss_100C_1v60) on every output. Each output edge of
+an arc keeps its slowest state of the other inputs at 0.06 ns and 5 fF and
+its slowest at the largest load, and every point takes the slower of the
+two. The rise over fall ratio is formed for each arc and timing sense from
+cell_rise and cell_fall. The skew of Section 6.3 of the
 specification is formed for each input from its slowest delays to SUM and
 COUT. The study varies the channel length of the twelve stage nfets and the
 inverter widths.
@@ -173,22 +176,22 @@ each length, with the inverter sizing that served it best, are listed below.
      - 0.755 to 1.229
    * - 0.25
      - 0.65, 2 x 0.84
-     - 0.731 to 1.257
-     - 0.827 to 1.209
+     - 0.731 to 1.251
+     - 0.824 to 1.209
    * - 0.30
      - 0.65, 2 x 0.84
-     - 0.810 to 1.244
-     - 0.950 to 1.219
+     - 0.810 to 1.240
+     - 0.948 to 1.219
    * - 0.35 (chosen)
      - 0.55, 2 x 0.84
-     - 0.870 to 1.081
-     - 0.930 to 1.124
+     - 0.870 to 1.076
+     - 0.931 to 1.125
 
 The chosen sizing lies inside the specification's aim of 0.85 to 1.18 at
-both corners. Its skew is 0.472 at tt_025C_1v80 and 0.474 at ss_100C_1v60
+both corners. Its skew is 0.475 at tt_025C_1v80 and at ss_100C_1v60
 (from CIN), within the limit of 0.60. Its slowest delay at 0.06 ns and 5 fF
-is 365 ps at tt_025C_1v80 and 588 ps at ss_100C_1v60 (B to SUM), against
-308 ps and 482 ps for the same circuit at L = 0.15 um with the kit's
+is 366 ps at tt_025C_1v80 and 588 ps at ss_100C_1v60 (B to SUM), against
+309 ps and 483 ps for the same circuit at L = 0.15 um with the kit's
 inverter sizes. The input gate area W x L is 3.27 um² over the three
 inputs, 39% more than the 2.34 um² at L = 0.15 um. These are schematic
 figures. The figures after extraction are those of the cell's own bench in
@@ -526,50 +529,50 @@ arcs and points of each corner.
      - ss_100C_1v60 ratio
      - Skew, tt and ss
    * - 0.5, 0.58, 0.25
-     - 0.718 to 1.218
-     - 0.818 to 1.158
-     - 0.082, 0.079
+     - 0.716 to 1.224
+     - 0.816 to 1.158
+     - 0.083, 0.079
    * - 0.8, 0.58, 0.25
-     - 0.894 to 1.227
-     - 0.771 to 1.198
+     - 0.902 to 1.227
+     - 0.776 to 1.198
      - 0.114, 0.103
    * - 0.65, 0.42, 0.25
-     - 0.647 to 1.205
-     - 0.508 to 1.169
+     - 0.657 to 1.205
+     - 0.509 to 1.169
      - 0.080, 0.318
    * - 0.65, 0.55, 0.25
-     - 0.811 to 1.206
-     - 0.747 to 1.170
+     - 0.810 to 1.205
+     - 0.752 to 1.170
      - 0.079, 0.106
    * - 0.65, 0.58, 0.25 (chosen)
-     - 0.812 to 1.217
-     - 0.797 to 1.170
+     - 0.810 to 1.218
+     - 0.803 to 1.170
      - 0.080, 0.111
    * - 0.65, 0.60, 0.25
-     - 0.812 to 1.272
-     - 0.838 to 1.170
-     - 0.080, 0.114
+     - 0.810 to 1.269
+     - 0.846 to 1.170
+     - 0.081, 0.114
    * - 0.65, 0.65, 0.25
-     - 0.813 to 1.407
-     - 0.916 to 1.234
-     - 0.082, 0.121
+     - 0.811 to 1.404
+     - 0.915 to 1.232
+     - 0.083, 0.121
    * - 0.65, 0.58, 0.15
-     - 0.788 to 1.354
-     - 0.798 to 1.255
-     - 0.073, 0.092
+     - 0.786 to 1.354
+     - 0.804 to 1.255
+     - 0.074, 0.092
    * - 0.65, 0.58, 0.3
-     - 0.809 to 1.217
-     - 0.797 to 1.058
+     - 0.808 to 1.217
+     - 0.802 to 1.056
      - 0.081, 0.108
 
 The stack width is caught between two arcs. A narrow stack lets the SN fall
-from A lag at light load (0.508 at ss with 0.42 um), and a wide one makes the
-SN rise from B at the largest load too slow against its fall (1.407 at tt
-with 0.65 um). The chosen sizing has the best margin of the grid, +0.061,
-which is set by the ratio of 0.797 at ss. Its skew of 0.111 meets the limit
+from A lag at light load (0.509 at ss with 0.42 um), and a wide one makes the
+SN rise from B at the largest load too slow against its fall (1.404 at tt
+with 0.65 um). The chosen sizing has the best margin of the grid, +0.068,
+which is set by the ratio of 0.803 at ss. Its skew of 0.111 meets the limit
 of 0.25 and the aim of 0.125, while its ratio stays outside the aim of 0.85
-to 1.18 at both corners. The slowest delay at 0.06 ns and 5 fF is 236 ps at
-tt_025C_1v80 and 361 ps at ss_100C_1v60 (A to SN). These are schematic
+to 1.18 at both corners. The slowest delay at 0.06 ns and 5 fF is 237 ps at
+tt_025C_1v80 and 360 ps at ss_100C_1v60 (A to SN). These are schematic
 figures.
 
 4.5 Layout
@@ -997,7 +1000,7 @@ CMP42_X1 and 89 ps and 144 ps longer for RBA_X1, and delay_to_kit read
 walk alone moved the cells' own slowest arcs by up to 21 ps.
 
 Extraction slows the cells and the references alike. FA_X1's slowest arc
-(B falling at A CIN = 10, SUM rising) is 537 ps on the bench against 365 ps
+(B falling at A CIN = 10, SUM rising) is 537 ps on the bench against 366 ps
 on the schematic in Section 2.4, and RBA_X1's slowest arc, AN to SN, is
 1103 ps against 767 ps, because SN is driven by the sum stage through the
 cell's own wiring.

@@ -20,7 +20,7 @@ DECK      = ROOT / "tests/cases/fa_x1_bench_tt.sp"
 WORK      = ROOT / "build/second_sim_bench"
 EXTRACTED = ROOT / "build/extracted"
 CORNER    = "tt_025C_1v80"
-VDD       = study.CORNERS[CORNER]["vdd"]
+VDD       = library.CORNERS[CORNER]["vdd"]
 
 # The compared figures agree within 2.4%, and the skew within 3.1%, although
 # single arcs differ by up to 9% between the bench and a transient from DC,
@@ -50,9 +50,9 @@ NETLISTS = [EXTRACTED / f"{name}.spice" for name in (CELL.name, generate.FA_1)]
 
 def runnable(text, title):
     """A bench deck with what signoff supplies: models, temperature, vdd, cells."""
-    setup = study.CORNERS[CORNER]
+    setup = library.CORNERS[CORNER]
     header = [f"* -- {title}: {BENCH.name} at {CORNER}, run by the test",
-              f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {setup['lib']}",
+              f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {setup['process']}",
               f".temp {setup['temp']}",
               f".param vdd={setup['vdd']}"]
     header += [f".include {path}" for path in NETLISTS]
@@ -181,8 +181,7 @@ class SecondSimulation(unittest.TestCase):
     def test_ratio(self):
         values, found = self.bench()
         hand = self.hand()
-        table = study.ratios(CELL, figures.delays(CELL, values, "cell"),
-                             generate.SLEW, generate.LOAD)
+        table = study.ratios(CELL, figures.slowest(CELL, figures.delays(CELL, values, "cell")))
         self.assertEqual(min(table)[1], RATIO, "the deck measures another arc")
         ratio = max(hand[key] for key in RATIO_RISE) / max(hand[key] for key in RATIO_FALL)
         self.assertGreater(abs(1 / ratio - ratio), 2 * TOLERANCE * ratio,
@@ -196,8 +195,7 @@ class SecondSimulation(unittest.TestCase):
     def test_skew(self):
         values, found = self.bench()
         hand = self.hand()
-        table = study.skews(CELL, figures.delays(CELL, values, "cell"),
-                            generate.SLEW, generate.LOAD)
+        table = study.skews(CELL, figures.slowest(CELL, figures.delays(CELL, values, "cell")))
         self.assertTrue(max(table)[1].startswith(f"{SKEW_INPUT}:"),
                         f"the deck measures {SKEW_INPUT}, the bench's worst is {max(table)[1]}")
         to_sum = max(hand[key] for key in SKEW_SUM)
@@ -237,7 +235,7 @@ class SecondSimulation(unittest.TestCase):
             with self.subTest(kit):
                 path = EXTRACTED / f"{kit}.spice"
                 self.assertTrue(path.is_file(), f"{path} is missing; make extract writes it")
-                self.assertEqual(tuple(study.ports(path.read_text(), kit)), ports)
+                self.assertEqual(tuple(library.ports(path.read_text(), kit)), ports)
 
 
 if __name__ == "__main__":

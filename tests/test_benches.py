@@ -15,7 +15,6 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "cells/lib")]
 import figures
 import generate
 import library
-import study
 
 CASE = ROOT / "tests/cases/srba_x1p_measures.txt"
 CELL = library.SRBA_X1P
@@ -172,7 +171,7 @@ class Walk(unittest.TestCase):
                 self.assertEqual(before, dict.fromkeys(cell.inputs, 0))
             with self.subTest(cell.name, check="every pin, side state and edge once"):
                 every = {(pin, side, edge) for pin in cell.inputs
-                         for side, _ in study.sides(cell, pin) for edge in ("rise", "fall")}
+                         for side, _ in library.sides(cell, pin) for edge in ("rise", "fall")}
                 self.assertEqual(len(every), count * 2 ** count)
                 self.assertEqual(set(directed), every)
                 self.assertEqual(set(directed.values()), {1})
@@ -190,7 +189,7 @@ class Walk(unittest.TestCase):
             steps = generate.sequence(cell)
             found = generate.arc_steps(cell)
             with self.subTest(cell.name):
-                self.assertEqual(set(found), set(study.arcs(cell)))
+                self.assertEqual(set(found), set(library.arcs(cell)))
                 for (_, pin, side, in_edge, _), index in found.items():
                     after, changed, step_side = steps[index]
                     self.assertEqual((changed, step_side, after[pin]),
@@ -268,7 +267,7 @@ class Decks(unittest.TestCase):
             with self.subTest(name, check="every input from every state"):
                 self.assertEqual(before, dict.fromkeys(cell.inputs, 0))
                 self.assertEqual(toggles, {(pin, side, level) for pin in cell.inputs
-                                           for side, _ in study.sides(cell, pin)
+                                           for side, _ in library.sides(cell, pin)
                                            for level in (0, 1)})
 
     def test_one_measure_an_arc(self):
@@ -293,7 +292,7 @@ class Decks(unittest.TestCase):
                     self.assertEqual(levels, (0, 1) if out_edge == "rise" else (1, 0))
                     self.assertNotIn((circuit, output, pin, side, in_edge), found)
                 found[(circuit, output, pin, side, in_edge)] = out_edge
-            arcs = study.arcs(cell)
+            arcs = library.arcs(cell)
             for circuit in ("cell", "kit"):
                 with self.subTest(name, circuit=circuit):
                     self.assertEqual({key[1:] + (edge,) for key, edge in found.items()
@@ -323,7 +322,7 @@ class Decks(unittest.TestCase):
 
     def test_cell_ports(self):
         for name, cell in generate.BENCHES.items():
-            ports = study.ports((ROOT / cell.schematic).read_text(), cell.name)
+            ports = library.ports((ROOT / cell.schematic).read_text(), cell.name)
             line = re.search(rf"^xcell (.*) {cell.name}$", generate.deck(cell), re.MULTILINE)
             nodes = line.group(1).split()
             with self.subTest(name):

@@ -12,9 +12,10 @@ ROOT      = Path(__file__).resolve().parents[1]
 SCRIPT    = ROOT / "cells/FA_X1/sizing.py"
 SCHEMATIC = ROOT / "cells/FA_X1/FA_X1.spice"
 
-sizing = second_sim.load_script(SCRIPT)
-study  = sizing.study
-CELL   = sizing.CELL
+sizing  = second_sim.load_script(SCRIPT)
+study   = sizing.study
+library = sizing.library
+CELL    = sizing.CELL
 TEXT   = SCHEMATIC.read_text()
 
 
@@ -52,10 +53,15 @@ class Cell(unittest.TestCase):
                     if before != after:
                         expected.append((output, pin, "".join(map(str, bits)), in_edge,
                                          "rise" if after else "fall"))
-        found = study.arcs(CELL)
+        found = library.arcs(CELL)
         self.assertEqual(len(found), 36)
         self.assertEqual(sorted(found), sorted(expected))
         self.assertEqual(sum(arc[0] == "COUT" for arc in found), 12)
+
+        # the Liberty's timing groups: COUT positive unate, SUM both senses
+        self.assertEqual(study.expected_arcs(CELL),
+                         {(output, pin, sense) for pin in CELL.inputs
+                          for output, sense in (("COUT", "pos"), ("SUM", "pos"), ("SUM", "neg"))})
 
     def test_skew_limit(self):
         self.assertEqual((CELL.skew_pair, CELL.skew_limit), (("SUM", "COUT"), 0.60))

@@ -21,8 +21,8 @@ SKEW_GAP  = 0.02
 INPUT     = "B"
 POINT     = "0.01ns/0.5fF"
 
-# The tt minimum ratio of 0.812 reveals a swapped edge, which would give
-# 1/0.812 = 1.232. SN follows B while A is low, so this arc has one side state.
+# The tt minimum ratio of 0.810 reveals a swapped edge, which would give
+# 1/0.810 = 1.235. SN follows B while A is low, so this arc has one side state.
 RATIO     = "B->SN pos @ 0.01ns/0.5fF"
 
 # SN or CP edge for each (A level, B edge, output) of the deck

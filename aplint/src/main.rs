@@ -21,13 +21,13 @@ const USAGE: &str = "usage: aplint check --spec FILE --gds FILE... --lef FILE...
 
 exit status: 0 every cell passes, 1 a cell fails, 2 an input is missing, unreadable or garbled
 
-usage: aplint characterise --library FILE --netlist PATTERN --lef PATTERN --out DIR [options]
+usage: aplint characterise --library FILE --netlist PATTERN --out DIR [options]
 
   --library FILE   the library's cells, functions and corners (cells/lib/library.toml)
   --netlist PATTERN
                    each cell's extracted netlist, {cell} standing for its name
-  --lef PATTERN    each cell's LEF, for its area
   --out DIR        where the Liberty files go, one a corner
+  --lef PATTERN    each cell's LEF, for its area; without it the Liberty has no area
   --work DIR       the run folders, one a ngspice process (default build/char)
   --jobs N         ngspice processes at once (default: the number of cores)
   --cell NAME      characterise this cell only; may be given more than once
@@ -139,7 +139,7 @@ fn characterise_command(args: &[String]) -> Result<aplint::characterise::Options
     let mut o = aplint::characterise::Options {
         library: PathBuf::new(),
         netlist: String::new(),
-        lef: String::new(),
+        lef: None,
         work: PathBuf::from("build/char"),
         out: PathBuf::new(),
         jobs: cores,
@@ -151,7 +151,7 @@ fn characterise_command(args: &[String]) -> Result<aplint::characterise::Options
         match flag.as_str() {
             "--library" => o.library = PathBuf::from(value),
             "--netlist" => o.netlist = value,
-            "--lef" => o.lef = value,
+            "--lef" => o.lef = Some(value),
             "--out" => o.out = PathBuf::from(value),
             "--work" => o.work = PathBuf::from(value),
             "--jobs" => o.jobs = value.parse().ok().filter(|n| *n > 0).ok_or_else(|| format!("--jobs {} is not a positive count", value))?,
@@ -164,7 +164,6 @@ fn characterise_command(args: &[String]) -> Result<aplint::characterise::Options
     for (flag, empty) in [
         ("--library", o.library.as_os_str().is_empty()),
         ("--netlist", o.netlist.is_empty()),
-        ("--lef", o.lef.is_empty()),
         ("--out", o.out.as_os_str().is_empty()),
     ] {
         if empty {
@@ -182,6 +181,9 @@ fn characterise(args: &[String]) -> ExitCode {
             return ExitCode::from(2);
         }
     };
+    if options.lef.is_none() {
+        println!("no --lef was given, so no cell area is written to the Liberty");
+    }
     match aplint::characterise::characterise(&options) {
         Ok(summary) => {
             for line in &summary.lines {

@@ -44,12 +44,18 @@ Y = "!A"
 const NETLIST: &str = ".subckt SAMPLE_X1 A VGND VNB VPB VPWR Y\n.ends\n";
 
 fn run(scratch: &Scratch, description: &str, netlist: &str, simulator: Option<&Path>) -> Output {
+    run_with(scratch, description, netlist, simulator, Some(&repository().join("tests/cases/lef_inputs.lef")))
+}
+
+fn run_with(scratch: &Scratch, description: &str, netlist: &str, simulator: Option<&Path>, lef: Option<&Path>) -> Output {
     let library = scratch.file("library.toml", description);
     scratch.file("SAMPLE_X1.spice", netlist);
     let mut command = Command::new(env!("CARGO_BIN_EXE_aplint"));
     command.args(["characterise", "--library"]).arg(&library);
     command.arg("--netlist").arg(scratch.0.join("{cell}.spice"));
-    command.arg("--lef").arg(repository().join("tests/cases/lef_inputs.lef"));
+    if let Some(l) = lef {
+        command.arg("--lef").arg(l);
+    }
     command.arg("--out").arg(scratch.0.join("lib"));
     command.arg("--work").arg(scratch.0.join("char"));
     command.args(["--jobs", "2"]);
@@ -154,6 +160,55 @@ fn a_missing_simulator_stops_it() {
     let scratch = Scratch::new("characterise");
     let output = run(&scratch, DESCRIPTION, NETLIST, Some(Path::new("/nonexistent/ngspice")));
     fails_with(&output, &["cannot start"]);
+}
+
+// Every measurement file of the deck, with values that the reader takes:
+// SAMPLE_X1 is an inverter, so Y falls after A rises and A takes in charge
+// on its rising edge.
+const ANSWERS: &str = r#"awk '
+/^\* A rise / { edge = "rise" }
+/^\* A fall / { edge = "fall" }
+/^echo / {
+    split($0, quoted, "\""); split(quoted[2], words, " "); name = words[1]; file = $NF
+    value = 1e-9
+    if (name == "delay_y") value = 1e-10
+    if (name == "slew_y") value = 5e-11
+    if (name == "final_y") value = (edge == "rise") ? 0 : 1.8
+    if (name == "input_end") value = (edge == "rise") ? -2e-15 : 2e-15
+    if (name ~ /^supply/) value = -1e-9
+    if (name == "end") print "end" > file; else print name, value > file
+}' deck.sp"#;
+
+fn liberty_of(scratch: &Scratch) -> String {
+    std::fs::read_to_string(scratch.0.join("lib/sample__tt_025C_1v80.lib")).unwrap()
+}
+
+#[test]
+fn a_run_with_a_lef_writes_the_cell_area() {
+    let scratch = Scratch::new("characterise");
+    let simulator = simulator(&scratch, ANSWERS);
+    let output = run(&scratch, DESCRIPTION, NETLIST, Some(&simulator));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = liberty_of(&scratch);
+
+    // SIZE 0.46 BY 2.72 in the LEF
+    assert_eq!(text.matches("\n        area : 1.2512;\n        cell_leakage_power : ").count(), 1, "{}", text);
+    assert!(!String::from_utf8_lossy(&output.stdout).contains("no --lef"));
+}
+
+#[test]
+fn a_run_without_a_lef_writes_no_area() {
+    let scratch = Scratch::new("characterise");
+    let simulator = simulator(&scratch, ANSWERS);
+    let output = run_with(&scratch, DESCRIPTION, NETLIST, Some(&simulator), None);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert_eq!(stdout.matches("no --lef was given, so no cell area is written").count(), 1, "{}", stdout);
+
+    let text = liberty_of(&scratch);
+    assert!(!text.contains("area"), "{}", text);
+    assert!(text.contains("    cell (\"SAMPLE_X1\") {\n        cell_leakage_power : "), "{}", text);
+    assert!(text.contains("cell_rise (\"delay_3x3\")"), "{}", text);
 }
 
 #[test]

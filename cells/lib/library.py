@@ -1,9 +1,9 @@
 # -- library.py: the central arith cells, read from library.toml ------------
 
+import itertools
+import re
 import tomllib
 from pathlib import Path
-
-from study import Cell
 
 TOML = Path(__file__).with_name("library.toml")
 
@@ -15,8 +15,54 @@ class LibraryError(Exception):
     pass
 
 
+class Cell:
+    """A cell's pins, its equations and the output pair that skew compares."""
+
+    def __init__(self, name, inputs, outputs, function, skew_pair, skew_limit):
+        self.name       = name
+        self.inputs     = tuple(inputs)
+        self.outputs    = tuple(outputs)
+        self.function   = function
+        self.skew_pair  = tuple(skew_pair)
+        self.skew_limit = skew_limit
+        self.schematic  = Path(f"cells/{name}/{name}.spice")
+
+
 def maj(*bits):
     return int(sum(bits) >= 2)
+
+
+# ---------------------------------------------------------------------------
+# arcs and ports
+# ---------------------------------------------------------------------------
+
+def sides(cell, pin):
+    others = [name for name in cell.inputs if name != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        yield "".join(map(str, bits)), dict(zip(others, bits))
+
+
+def arcs(cell):
+    """(output, pin, side, input edge, output edge) for every toggling arc."""
+    found = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            for side, held in sides(cell, pin):
+                for in_edge in ("rise", "fall"):
+                    before = cell.function(dict(held, **{pin: int(in_edge == "fall")}))
+                    after = cell.function(dict(held, **{pin: int(in_edge == "rise")}))
+                    if before[output] != after[output]:
+                        out_edge = "rise" if after[output] else "fall"
+                        found.append((output, pin, side, in_edge, out_edge))
+    return found
+
+
+def ports(text, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.+)$", text,
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise LibraryError(f"no .subckt {name} line in the schematic")
+    return match.group(1).split()
 
 
 # ---------------------------------------------------------------------------
@@ -111,12 +157,17 @@ def read_cell(entry):
                 skew_pair=entry["skew"]["pair"], skew_limit=entry["skew"]["limit"])
 
 
-def load(path=TOML):
+def read(path=TOML):
     with open(path, "rb") as file:
-        return tuple(read_cell(entry) for entry in tomllib.load(file)["cell"])
+        return tomllib.load(file)
+
+
+def load(path=TOML):
+    return tuple(read_cell(entry) for entry in read(path)["cell"])
 
 
 CENTRAL  = load()
+CORNERS  = {corner["name"]: corner for corner in read()["corner"]}
 CELLS    = {cell.name: cell for cell in CENTRAL}
 FA_X1    = CELLS["FA_X1"]
 CMP42_X1 = CELLS["CMP42_X1"]

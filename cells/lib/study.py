@@ -1,26 +1,27 @@
-# -- study.py: pre-layout arc study of a cell schematic in ngspice -----------
+# -- study.py: pre-layout sizing study through aplint characterise -----------
 
-import itertools
+import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT     = Path(__file__).resolve().parents[2]
-BUILD    = Path("build/sizing")
-PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
-MODELS   = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT / "lib"), str(ROOT / "cells/lib")]
+import liberty
+import library
+from library import Cell
 
-CORNERS = {
-    "tt_025C_1v80": {"lib": "tt", "vdd": 1.80, "temp": 25,
-                     "loads": (0.0005, 0.005, 0.1566)},
-    "ss_100C_1v60": {"lib": "ss", "vdd": 1.60, "temp": 100,
-                     "loads": (0.0005, 0.005, 0.341)},
-}
+BUILD   = Path("build/sizing")
+APLINT  = Path("build/target/release/aplint")
+
+LOADS    = {"tt_025C_1v80": (0.0005, 0.005, 0.1566),
+            "ss_100C_1v60": (0.0005, 0.005, 0.341)}
 SLEWS    = (0.01, 0.06)
 REF_SLEW = 0.06
 REF_LOAD = 0.005
@@ -28,65 +29,20 @@ LOW      = 0.75
 HIGH     = 1.33
 CLOSE    = 0.03
 
-START    = 20e-12
-TSTOP    = 20e-9
-JOBS     = 6
-SUPPLIES = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+# ngspice processes in all, shared by the candidates that run at once
+JOBS     = 4
+AT_ONCE  = 2
+
+SENSES   = {"positive_unate": "pos", "negative_unate": "neg"}
 
 
 class StudyError(Exception):
     pass
 
 
-class Cell:
-    """A cell's pins, its equations and the output pair that skew compares."""
-
-    def __init__(self, name, inputs, outputs, function, skew_pair, skew_limit):
-        self.name       = name
-        self.inputs     = tuple(inputs)
-        self.outputs    = tuple(outputs)
-        self.function   = function
-        self.skew_pair  = tuple(skew_pair)
-        self.skew_limit = skew_limit
-        self.schematic  = Path(f"cells/{name}/{name}.spice")
-
-
-# ---------------------------------------------------------------------------
-# arcs
-# ---------------------------------------------------------------------------
-
-def sides(cell, pin):
-    others = [name for name in cell.inputs if name != pin]
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        yield "".join(map(str, bits)), dict(zip(others, bits))
-
-
-def arcs(cell):
-    """(output, pin, side, input edge, output edge) for every toggling arc."""
-    found = []
-    for output in cell.outputs:
-        for pin in cell.inputs:
-            for side, held in sides(cell, pin):
-                for in_edge in ("rise", "fall"):
-                    before = cell.function(dict(held, **{pin: int(in_edge == "fall")}))
-                    after = cell.function(dict(held, **{pin: int(in_edge == "rise")}))
-                    if before[output] != after[output]:
-                        out_edge = "rise" if after[output] else "fall"
-                        found.append((output, pin, side, in_edge, out_edge))
-    return found
-
-
 # ---------------------------------------------------------------------------
 # schematic
 # ---------------------------------------------------------------------------
-
-def ports(text, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.+)$", text,
-                      re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise StudyError(f"no .subckt {name} line in the schematic")
-    return match.group(1).split()
-
 
 def sized(text, sizes):
     """The schematic with the width and length of each named device replaced."""
@@ -124,200 +80,196 @@ def gate_area(cell, text):
 
 
 # ---------------------------------------------------------------------------
-# deck
+# description
 # ---------------------------------------------------------------------------
 
-def level_line(pin, level, vdd):
-    value = vdd if level else 0
-    return f"alter @v{pin.lower()}[pulse] = [ {value} {value} 0 1p 1p 1 2 ]"
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def ramp_line(pin, rising, vdd):
-    first, last = (0, vdd) if rising else (vdd, 0)
-    return (f"alter @v{pin.lower()}[pulse] = "
-            f"[ {first} {last} {START} $&ramp $&ramp 1 2 ]")
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float, str)):
+        return json.dumps(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}"
+                                for key, item in value.items()) + " }"
+    raise StudyError(f"no TOML form for {value!r}")
 
 
-def arc_block(cell, arc, vdd):
-    output, pin, side, in_edge, out_edge = arc
-    node = output.lower()
-    middle = vdd / 2
-    held = dict(next(levels for name, levels in sides(cell, pin) if name == side))
-    lines = [f"* {pin} {in_edge} with {side} gives {output} {out_edge}",
-             ramp_line(pin, in_edge == "rise", vdd)]
-    lines += [level_line(name, level, vdd) for name, level in held.items()]
-
-    # Each run starts from the DC state and stops just past the 50% crossing,
-    # so it costs only its own delay and never inherits an unsettled output.
-    if out_edge == "rise":
-        lines.append(f"stop when v({node}) > {0.55 * vdd:.4f}")
-    else:
-        lines.append(f"stop when v({node}) < {0.45 * vdd:.4f}")
-    lines.append(f"tran 1p {TSTOP}")
-    lines.append(f"meas tran delay trig v({pin.lower()}) val={middle} "
-                 f"{in_edge}=1 targ v({node}) val={middle} {out_edge}=1")
-    lines.append(f'echo "RES $slew $cap {output} {pin} {side} '
-                 f'{in_edge} {out_edge} $&delay"')
-    lines.append("destroy all")
-    lines.append("delete all")
+def toml_table(header, entries):
+    width = max(len(key) for key in entries)
+    lines = [header] if header else []
+    lines += [f"{key:<{width}} = {toml_value(value)}" for key, value in entries.items()]
     return "\n".join(lines)
 
 
-def deck(cell, text, corner, tag):
-    setup = CORNERS[corner]
-    vdd = setup["vdd"]
-    names = ports(text, cell.name)
-    unknown = [name for name in names
-               if name not in SUPPLIES and name not in cell.inputs + cell.outputs]
-    if unknown or sorted(set(names) - set(SUPPLIES)) != sorted(cell.inputs + cell.outputs):
-        raise StudyError(f"{cell.name} ports {names} do not match its pins")
-    nodes = " ".join(SUPPLIES.get(name, name.lower()) for name in names)
-    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)"
-                        for pin in cell.inputs)
-    loads = "\n".join(f"c{output.lower()} {output.lower()} 0 1f" for output in cell.outputs)
-    alters = "\n".join(f"alter c{output.lower()} $&load" for output in cell.outputs)
-    blocks = "\n\n".join(arc_block(cell, arc, vdd) for arc in arcs(cell))
-    return f"""\
-* {tag}.sp: {cell.name} arc study at {corner}
-.lib {MODELS} {setup['lib']}
-.temp {setup['temp']}
+def description(cell, name, command, source=library.TOML):
+    """Library description of one cell and sizing, at the study's points."""
+    found = library.read(source)
+    entries = [entry for entry in found["cell"] if entry["name"] == cell.name]
+    if len(entries) != 1:
+        raise StudyError(f"{len(entries)} entries of {cell.name} in {source}")
+    entry = dict(entries[0])
+    function = entry.pop("function")
+    corners = {corner["name"]: corner for corner in found["corner"]}
+    missing = sorted(set(LOADS) - set(corners))
+    if missing:
+        raise StudyError(f"no corner {missing[0]} in {source}")
 
-* {cell.name} from {cell.schematic}, sizing {tag}
-{text}
-
-vdd  vpwr 0 {vdd}
-{sources}
-xdut {nodes} {cell.name}
-{loads}
-
-.control
-set num_threads=1
-
-foreach slew {' '.join(str(s) for s in SLEWS)}
-let ramp = $slew * 1e-9 / 0.6
-foreach cap {' '.join(str(c) for c in setup['loads'])}
-let load = $cap * 1e-12
-{alters}
-
-{blocks}
-
-end
-end
-.endc
-
-.end
-"""
+    parts = [f"# {folder(cell, name)}/library.toml: written by {command}\n"
+             f"# from {shown(source)}, {cell.name} only, at the study's slews and loads",
+             toml_table("", {key: found[key] for key in ("library", "kit", "models")})]
+    for corner, loads in LOADS.items():
+        parts.append(toml_table("[[corner]]", dict(corners[corner], slews=list(SLEWS),
+                                                   loads=list(loads))))
+    parts.append(toml_table("[[cell]]", entry))
+    parts.append(toml_table("[cell.function]", function))
+    return "\n\n".join(parts) + "\n"
 
 
 # ---------------------------------------------------------------------------
 # run
 # ---------------------------------------------------------------------------
 
-def run_deck(name, text):
-    (ROOT / BUILD / f"{name}.sp").write_text(text)
+def folder(cell, name):
+    return BUILD / f"{cell.name}_{name}"
+
+
+def characterise(cell, name, text, command, jobs):
+    """aplint characterise of one sizing; the Liberty path of each corner."""
+    where = folder(cell, name)
+    (ROOT / where).mkdir(parents=True, exist_ok=True)
+    (ROOT / where / f"{cell.name}.spice").write_text(
+        f"* {cell.name}.spice at sizing {name}, written by {command}\n{text}\n")
+    (ROOT / where / "library.toml").write_text(description(cell, name, command))
+
+    # A Liberty left by an earlier run would pass for this one's.
+    shutil.rmtree(ROOT / where / "lib", ignore_errors=True)
+    arguments = [str(APLINT), "characterise", "--library", str(where / "library.toml"),
+                 "--netlist", str(where / "{cell}.spice"), "--out", str(where / "lib"),
+                 "--work", str(where / "char"), "--cell", cell.name, "--jobs", str(jobs)]
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT") or "/opt/pdk")
     started = time.monotonic()
-
-    # Every job shares this working directory, where BSIM4 writes its model
-    # check report (bsim4v5.out). The report is advisory, so the race is harmless.
-    with open(ROOT / BUILD / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=ROOT / BUILD,
-                              stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL).returncode
-    print(f"study.py: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr)
-    return code, (ROOT / BUILD / f"{name}.log").read_text()
-
-
-def parse(cell, text, name, corner):
-    # ngspice carries on after a control error and still exits 0.
-    for line in text.splitlines():
-        if re.match(r"\s*error", line, re.IGNORECASE):
-            raise StudyError(f"{name}: ngspice reported '{line.strip()}'")
-
-    delays = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "RES":
-            continue
-        if len(fields) != 9:
-            raise StudyError(f"{name}: malformed result '{line.strip()}'")
-        try:
-            slew, cap = (float(field) for field in fields[1:3])
-            delay = float(fields[8])
-        except ValueError:
-            raise StudyError(f"{name}: malformed or missing measurement "
-                             f"'{line.strip()}'") from None
-        key = (slew, cap, *fields[3:8])
-        if key in delays:
-            raise StudyError(f"{name}: duplicate result '{line.strip()}'")
-        delays[key] = delay
-
-    expected = [(slew, cap, *arc) for slew in SLEWS
-                for cap in CORNERS[corner]["loads"] for arc in arcs(cell)]
-    missing = [key for key in expected if key not in delays]
-    if missing or len(delays) != len(expected):
-        raise StudyError(f"{name}: {len(missing)} of {len(expected)} measurements missing")
-    for key in expected:
-        if not 0 < delays[key] < TSTOP:
-            raise StudyError(f"{name}: implausible delay {delays[key]} for {key}")
-    return delays
-
-
-def run(cell, candidates, jobs=JOBS):
-    """Delays of every arc and point, for each candidate name and corner."""
-    text = (ROOT / cell.schematic).read_text()
-    (ROOT / BUILD).mkdir(parents=True, exist_ok=True)
-
-    # ss runs take about twice as long, so they start first to keep the pool full.
-    plan = [(corner, name) for corner in reversed(CORNERS) for name in candidates]
-    decks = [(f"{cell.name.lower()}_{corner}_{name}",
-              deck(cell, sized(text, candidates[name]), corner,
-                   f"{cell.name.lower()}_{corner}_{name}"))
-             for corner, name in plan]
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        logs = list(pool.map(lambda job: run_deck(*job), decks))
-    print(f"study.py: {len(plan)} runs took {time.monotonic() - started:.0f} s",
+    with open(ROOT / where / "characterise.log", "w") as log:
+        code = subprocess.run(arguments, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=environment).returncode
+    print(f"study.py: {cell.name}_{name} took {time.monotonic() - started:.0f} s",
           file=sys.stderr)
+    if code != 0:
+        lines = (ROOT / where / "characterise.log").read_text().strip().splitlines()
+        raise StudyError(f"aplint characterise failed on {name} with exit code {code}: "
+                         f"{lines[-1] if lines else 'no output'} "
+                         f"(log {where / 'characterise.log'})")
+    return {corner: ROOT / where / "lib" / f"{library.read()['library']}__{corner}.lib"
+            for corner in LOADS}
 
-    results = {}
-    for (corner, name), (deck_name, _), (code, log) in zip(plan, decks, logs):
-        if code != 0:
-            raise StudyError(f"ngspice failed on {deck_name} with exit code {code}")
-        results[(name, corner)] = parse(cell, log, deck_name, corner)
-    return results
+
+def run(cell, candidates, command, jobs=JOBS, at_once=AT_ONCE):
+    """Liberty tables of every arc, for each candidate name and corner."""
+    if not (ROOT / APLINT).is_file():
+        raise StudyError(f"{APLINT} is missing; make aplint builds it")
+    text = (ROOT / cell.schematic).read_text()
+    runs = [(name, sized(text, sizes)) for name, sizes in candidates.items()]
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
+        paths = list(pool.map(lambda job: characterise(cell, *job, command, jobs // at_once),
+                              runs))
+    print(f"study.py: {len(runs)} runs took {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
+    return {(name, corner): read_tables(cell, path, corner)
+            for (name, _), found in zip(runs, paths) for corner, path in found.items()}
+
+
+# ---------------------------------------------------------------------------
+# Liberty
+# ---------------------------------------------------------------------------
+
+def expected_arcs(cell):
+    """(output, pin, sense) of every arc that has both output edges."""
+    edges = {}
+    for output, pin, _, in_edge, out_edge in library.arcs(cell):
+        sense = "pos" if in_edge == out_edge else "neg"
+        edges.setdefault((output, pin, sense), set()).add(out_edge)
+    return {key for key, found in edges.items() if found == {"rise", "fall"}}
+
+
+def same(values, wanted):
+    return len(values) == len(wanted) and all(math.isclose(value, point, rel_tol=1e-9)
+                                              for value, point in zip(values, wanted))
+
+
+def tables(cell, text, corner, where="Liberty"):
+    """{(output, pin, sense, output edge): delays (s) [slew][load]} of cell."""
+    found = {}
+    try:
+        group = liberty.only(liberty.parse(text), "cell", cell.name)
+        for output in cell.outputs:
+            for timing in liberty.only(group, "pin", output).all("timing"):
+                pin, sense = timing.value("related_pin"), timing.value("timing_sense")
+                if sense not in SENSES:
+                    raise StudyError(f"{where}: {pin}->{output} has timing_sense {sense}")
+                for edge in ("rise", "fall"):
+                    key = (output, pin, SENSES[sense], edge)
+                    slews, loads, values = liberty.table(liberty.only(timing, f"cell_{edge}"))
+                    if not (same(slews, SLEWS) and same(loads, LOADS[corner])):
+                        raise StudyError(f"{where}: {pin}->{output} cell_{edge} is at "
+                                         f"{slews} ns and {loads} pF, not the study's points")
+                    if key in found:
+                        raise StudyError(f"{where}: {pin}->{output} {SENSES[sense]} "
+                                         f"cell_{edge} given twice")
+                    if not all(0 < value < math.inf for row in values for value in row):
+                        raise StudyError(f"{where}: {pin}->{output} cell_{edge} holds a "
+                                         f"delay that is not positive")
+                    found[key] = [[value * 1e-9 for value in row] for row in values]
+    except liberty.LibertyError as error:
+        raise StudyError(f"{where}: {error}") from None
+
+    arcs = {key[:3] for key in found}
+    if arcs != expected_arcs(cell):
+        missing = sorted(expected_arcs(cell) - arcs) or sorted(arcs - expected_arcs(cell))
+        raise StudyError(f"{where}: {cell.name} arcs differ from its function "
+                         f"at {' '.join(missing[0])}")
+    return found
+
+
+def read_tables(cell, path, corner):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"{path}: {error.strerror}") from None
+    return tables(cell, text, corner, shown(path))
 
 
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
 
-def ratios(cell, delays, slew, cap):
-    """(rise/fall, label) per arc and unateness, each edge at its slowest side."""
+def ratios(cell, delays):
+    """(rise/fall, label) per arc and sense of {(output, pin, sense, edge): delay}."""
     table = []
     for output in cell.outputs:
         for pin in cell.inputs:
             for sense in ("pos", "neg"):
-                worst = {"rise": 0.0, "fall": 0.0}
-                for output_, pin_, side, in_edge, out_edge in arcs(cell):
-                    if (output_, pin_) != (output, pin) or (in_edge == out_edge) != (sense == "pos"):
-                        continue
-                    delay = delays[(slew, cap, output, pin, side, in_edge, out_edge)]
-                    worst[out_edge] = max(worst[out_edge], delay)
-                if worst["rise"] and worst["fall"]:
-                    table.append((worst["rise"] / worst["fall"], f"{pin}->{output} {sense}"))
+                rise = delays.get((output, pin, sense, "rise"))
+                fall = delays.get((output, pin, sense, "fall"))
+                if rise and fall:
+                    table.append((rise / fall, f"{pin}->{output} {sense}"))
     return table
 
 
-def skews(cell, delays, slew, cap):
+def skews(cell, delays):
     """(skew, label) per input: its slowest delays to the pair's outputs."""
     first, second = cell.skew_pair
     table = []
     for pin in cell.inputs:
         slowest = dict.fromkeys(cell.skew_pair, 0.0)
-        for output, pin_, side, in_edge, out_edge in arcs(cell):
+        for (output, pin_, _, _), delay in delays.items():
             if pin_ == pin and output in slowest:
-                slowest[output] = max(slowest[output],
-                                      delays[(slew, cap, output, pin, side, in_edge, out_edge)])
+                slowest[output] = max(slowest[output], delay)
         if not (slowest[first] and slowest[second]):
             raise StudyError(f"{pin} reaches only one of {first} and {second}")
         larger = max(slowest.values())
@@ -327,29 +279,33 @@ def skews(cell, delays, slew, cap):
     return table
 
 
-def summarise(cell, delays, corner):
+def at(found, slew, load):
+    return {key: grid[slew][load] for key, grid in found.items()}
+
+
+def summarise(cell, found, corner):
+    loads = LOADS[corner]
     spread, skew = [], []
-    for slew in SLEWS:
-        for cap in CORNERS[corner]["loads"]:
+    for i, slew in enumerate(SLEWS):
+        for j, cap in enumerate(loads):
             point = f"{slew:g}ns/{cap * 1000:g}fF"
-            spread += [(ratio, f"{label} @ {point}")
-                       for ratio, label in ratios(cell, delays, slew, cap)]
-            skew += [(value, f"{label} @ {point}")
-                     for value, label in skews(cell, delays, slew, cap)]
+            delays = at(found, i, j)
+            spread += [(ratio, f"{label} @ {point}") for ratio, label in ratios(cell, delays)]
+            skew += [(value, f"{label} @ {point}") for value, label in skews(cell, delays)]
     low, high, worst = min(spread), max(spread), max(skew)
 
-    def slowest(slew, cap):
-        return max((delays[(slew, cap, *arc)], f"{arc[1]}->{arc[0]} {arc[4]}")
-                   for arc in arcs(cell))
+    def slowest(load):
+        delays = at(found, SLEWS.index(REF_SLEW), load)
+        return max((delay, f"{pin}->{output} {edge}")
+                   for (output, pin, _, edge), delay in delays.items())
 
-    heavy = CORNERS[corner]["loads"][-1]
     margin = min(math.log(low[0] / LOW), math.log(HIGH / high[0]),
                  math.log(cell.skew_limit / worst[0]) if worst[0] > 0 else math.inf)
     return {"low": low, "high": high, "skew": worst, "margin": margin,
             "out": sum(not LOW <= ratio <= HIGH for ratio, _ in spread),
             "count": len(spread),
-            "ref": slowest(REF_SLEW, REF_LOAD),
-            "heavy": slowest(REF_SLEW, heavy)}
+            "ref": slowest(loads.index(REF_LOAD)),
+            "heavy": slowest(len(loads) - 1)}
 
 
 def choose(margins, areas):
@@ -370,10 +326,14 @@ def report(cell, candidates, describe, results, command):
     first, second = cell.skew_pair
     print(f"$ {command}")
     print()
-    print(f"Ratio is cell_rise / cell_fall per arc and unateness, each edge taken at its "
-          f"slowest side state,")
-    print(f"over input slews of {' and '.join(f'{s:g}' for s in SLEWS)} ns and the "
-          f"three loads of each corner, every output loaded alike.")
+    print(f"Figures are read from the Liberty that aplint characterise writes for the sized "
+          f"schematic ({BUILD}/{cell.name}_SIZING).")
+    print(f"Ratio is cell_rise / cell_fall per arc and timing_sense, over input slews of "
+          f"{' and '.join(f'{s:g}' for s in SLEWS)} ns and the three loads of each")
+    print(f"corner, every output loaded alike. For each arc and output edge the characteriser "
+          f"keeps the slowest side state at")
+    print(f"{REF_SLEW:g} ns and {REF_LOAD * 1000:g} fF and the slowest at {REF_SLEW:g} ns "
+          f"and the largest load, and each point takes the slower of the two.")
     print(f"Skew is, for each input, the difference of its slowest delays to {first} "
           f"and {second} over the larger,")
     print(f"worst input and point. Margin is the least of ln(min / {LOW}), "
@@ -391,7 +351,7 @@ def report(cell, candidates, describe, results, command):
     print("-" * (len(header) + 14))
     summaries = {}
     for name in candidates:
-        for corner in CORNERS:
+        for corner in LOADS:
             summary = summarise(cell, results[(name, corner)], corner)
             summaries[(name, corner)] = summary
             delay, arc = summary["ref"]
@@ -407,18 +367,18 @@ def report(cell, candidates, describe, results, command):
         print(f"  {name:<{size}} {describe(name)}, area {areas[name]:.3f}")
     print()
 
-    margins = {name: min(summaries[(name, corner)]["margin"] for corner in CORNERS)
+    margins = {name: min(summaries[(name, corner)]["margin"] for corner in LOADS)
                for name in candidates}
     pick, best = choose(margins, areas)
     verdict = "meets every limit" if margins[pick] >= 0 else "misses a limit"
     print(f"Chosen: {pick} ({describe(pick)}), the least input gate area within "
           f"{CLOSE} of the best margin {best:+.3f}.")
     print(f"It {verdict}, with margin {margins[pick]:+.3f} over both corners.")
-    for corner in CORNERS:
+    for corner in LOADS:
         summary = summaries[(pick, corner)]
         print(f"  {corner} ratio {summary['low'][0]:.3f} to {summary['high'][0]:.3f}, "
               f"skew {summary['skew'][0]:.3f} ({summary['skew'][1]})")
-    for corner in CORNERS:
+    for corner in LOADS:
         summary = summaries[(pick, corner)]
         print(f"  {corner} slowest {summary['ref'][0] * 1e12:.0f} ps at "
               f"{REF_SLEW:g} ns / {REF_LOAD * 1000:g} fF ({summary['ref'][1]}), "
@@ -429,7 +389,7 @@ def report(cell, candidates, describe, results, command):
 
 def main(cell, candidates, describe, command):
     try:
-        report(cell, candidates, describe, run(cell, candidates), command)
+        report(cell, candidates, describe, run(cell, candidates, command), command)
     except StudyError as error:
         print(f"study.py: {error}", file=sys.stderr)
         sys.exit(1)

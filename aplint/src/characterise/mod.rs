@@ -21,7 +21,8 @@ use tables::{arcs, mean, slowest, Run};
 pub struct Options {
     pub library: PathBuf,
     pub netlist: String,
-    pub lef: String,
+    // without a LEF the Liberty carries no area
+    pub lef: Option<String>,
     pub work: PathBuf,
     pub out: PathBuf,
     pub jobs: usize,
@@ -47,7 +48,7 @@ struct Work<'a> {
     corner: &'a Corner,
     netlist: PathBuf,
     ports: Vec<String>,
-    area: f64,
+    area: Option<f64>,
     probe: Deck,
     // runs at the centre point and at the heaviest load
     probes: BTreeMap<Stimulus, Run>,
@@ -279,7 +280,10 @@ pub fn characterise(options: &Options) -> Input<Summary> {
         let text = read_text(&netlist)?;
         let ports = deck::ports(&netlist, &text, cell)?;
         let netlist = std::fs::canonicalize(&netlist).map_err(|e| InputError::new(&netlist, e.to_string()))?;
-        let area = area(&pattern(&options.lef, &cell.name), &cell.name)?;
+        let area = match &options.lef {
+            Some(lef) => Some(area(&pattern(lef, &cell.name), &cell.name)?),
+            None => None,
+        };
         for corner in &corners {
             works.push(Work {
                 cell,

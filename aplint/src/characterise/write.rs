@@ -37,7 +37,8 @@ pub struct InputPin {
 
 pub struct CellView {
     pub name: String,
-    pub area: f64,
+    // um2, from the LEF where one was given
+    pub area: Option<f64>,
     // (when, nW) for every input state
     pub leakage: Vec<(String, f64)>,
     pub inputs: Vec<InputPin>,
@@ -153,7 +154,9 @@ pub fn liberty(library: &str, source: &str, corner: &Corner, energy_points: (&[u
     for cell in cells {
         writeln!(out).unwrap();
         writeln!(out, "    cell (\"{}\") {{", cell.name).unwrap();
-        writeln!(out, "        area : {:.4};", cell.area).unwrap();
+        if let Some(area) = cell.area {
+            writeln!(out, "        area : {:.4};", area).unwrap();
+        }
         let total: f64 = cell.leakage.iter().map(|(_, v)| v).sum::<f64>() / cell.leakage.len() as f64;
         writeln!(out, "        cell_leakage_power : {:.6};", total).unwrap();
         for (when, value) in &cell.leakage {
@@ -266,6 +269,21 @@ mod tests {
         driver(&mut out, &corner());
         assert!(out.contains("values (\"0, 0.0083333, 0.0166667\", \\\n                \"0, 0.0833333, 0.1666667\");"), "{}", out);
         assert!(out.contains("index_1 (\"0.01, 0.1\");"));
+    }
+
+    fn inverter(area: Option<f64>) -> CellView {
+        let inputs = vec![InputPin { name: "A".into(), rise: 0.002, fall: 0.002 }];
+        CellView { name: "INV".into(), area, leakage: vec![("!A".into(), 1.0)], inputs, outputs: Vec::new() }
+    }
+
+    #[test]
+    fn the_area_is_written_only_where_it_is_known() {
+        let c = corner();
+        let with = liberty("sample", "library.toml", &c, (&[0, 1], &[0, 1, 2]), &[inverter(Some(1.2512))]);
+        let without = liberty("sample", "library.toml", &c, (&[0, 1], &[0, 1, 2]), &[inverter(None)]);
+        assert!(with.contains("    cell (\"INV\") {\n        area : 1.2512;\n        cell_leakage_power : 1.000000;\n"), "{}", with);
+        assert!(!without.contains("area"), "{}", without);
+        assert_eq!(with.replace("        area : 1.2512;\n", ""), without);
     }
 
     #[test]
