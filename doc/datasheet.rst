@@ -8,8 +8,11 @@ The arith cells are single-height cells for the unithd site of the
 sky130_fd_sc_hd row (0.46 um by 2.72 um). They are tapless like the kit's own
 cells and are placed between the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 cells.
 Pull-ups are sky130_fd_pr__pfet_01v8_hvt and pull-downs sky130_fd_pr__nfet_01v8,
-and every cell is static complementary CMOS sized for equal rise and fall
-delays. Each layout is drawn by a Magic Tcl script in cells/ and each
+and every cell is static CMOS sized for equal rise and fall delays. FA_X1
+and SRBA_X1P are complementary gates only. CMP42_X1 and RBA_X1 also use
+transmission-gate multiplexers, whose data and select come from gates inside
+the cell or from one other multiplexer, so every input pin drives only gates
+and every output is driven by an inverter. Each layout is drawn by a Magic Tcl script in cells/ and each
 schematic is written by hand.
 
 A pfet finger can be at most 1.0 um tall under the row's rails and wells,
@@ -307,69 +310,151 @@ Section 2.2.
 3.3 Circuit
 ~~~~~~~~~~~
 
-CMP42_X1 is two mirror adders of the FA_X1 circuit of Section 2.3. The first
-adds X1, X2 and X3 and gives COUT and s1 = X1 ^ X2 ^ X3. The second adds X4,
-CIN and s1 and gives SUM and CARRY = maj(X4, CIN, s1), which equals
-t ? CIN : X4 because t = s1 ^ X4. s1 settles last, so it drives the devices
-that FA_X1 gives to CIN, next to the outputs of both stages. The cell holds
-60 devices with the sizes of Section 2.3.
-
-A compressor of exclusive-or and multiplexer gates would reach SUM in four
-stages instead of six. In static complementary CMOS every exclusive-or level
-then needs both polarities of its inputs, which comes to about 95 devices on
-about 49 gate columns. At the contacted pitch of 0.55 to 0.63 um that the
-balanced nfet lengths set (Section 2.5), that is 27 to 31 um or 59 to 67
-sites by hand count, above the limit of 56, so that structure was not drawn.
-
-3.4 Sizing
-~~~~~~~~~~
-
-The sizes were checked on the schematic before layout by
-``python3 cells/CMP42_X1/sizing.py`` (part of ``make sizing``), whose whole
-table is in cells/CMP42_X1/sizing.txt. It runs the shared arc study
-cells/lib/study.py under the conditions of Section 2.4 on every arc from the
-five inputs to the three outputs, 288 arcs at each point, with every output
-loaded alike. It also measures the skew between SUM and CARRY of Section 6.3
-of the specification, for each input the difference of its slowest delays to
-the two outputs over the larger. The study varies the channel length of the
-24 stage nfets and the width of the four inverter nfets. The worst figures
-of each sizing over both corners are listed below.
+CMP42_X1 is the fast 4:2 compressor from which Section 3.1.1 of
+*Implementation of a low power 16-bit radix-4 pipelined SRT divider using a
+modified Split-Path Data Driven Dynamic Logic (SPD³L) structure* derives its
+RBA digit. Its path from any input to SUM crosses three exclusive-or levels,
+against four in two full adders joined in series. The levels are listed
+below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage nfet L (um)
-     - Inverter nfet, pfet (um)
+   * - Level
+     - Nets formed
+     - Gates
+   * - inputs
+     - x1b to x4b, cinb, and cinbb = CIN restored
+     - six inverters
+   * - first
+     - a = X1 ^ X2, ab = !a, b = X3 ^ X4, bb = !b
+     - four AOI22 gates, each fed by two pins and their inverters
+   * - second
+     - t = a ? bb : b and tb = !t
+     - two transmission-gate multiplexers selected by a and ab
+   * - third
+     - sumb = t ? cinbb : cinb, carryb = t ? cinb : x4b,
+       coutb = a ? x3b : x1b
+     - three transmission-gate multiplexers
+   * - outputs
+     - SUM = !sumb, CARRY = !carryb, COUT = !coutb
+     - three inverters
+
+Every input pin drives only gates, so its capacitance does not depend on the
+cell's state. The data of every multiplexer is an inverter's output, and its
+select is an AOI22 output or, for the sumb and carryb multiplexers, the
+output of the second-level multiplexer. No path crosses more than two
+transmission gates between restoring stages, and every output is driven by
+an inverter. The slowest path runs from X1 or X2 through its inverter, the
+AOI22 gate, the t multiplexer's select and the sumb multiplexer's select to
+SUM. The cell holds 70 devices, 73 with the second pfet finger of each
+output inverter. The device sizes are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Count
+     - W (um)
+     - L (um)
+   * - input inverter nfets (X1, X2, X4, cinb)
+     - 4
+     - 0.42
+     - 0.15
+   * - input inverter nfets (X3, CIN)
+     - 2
+     - 0.42
+     - 0.25
+   * - input inverter pfets
+     - 6
+     - 1.0
+     - 0.15
+   * - AOI22 nfets
+     - 16
+     - 0.42
+     - 0.15
+   * - AOI22 pfets
+     - 16
+     - 1.0
+     - 0.15
+   * - multiplexer nfets
+     - 10
+     - 0.42
+     - 0.15
+   * - multiplexer pfets
+     - 10
+     - 1.0
+     - 0.15
+   * - output inverter nfets
+     - 3
+     - 0.55
+     - 0.15
+   * - output inverter pfets, two fingers an output
+     - 6
+     - 0.84
+     - 0.15
+
+3.4 Sizing
+~~~~~~~~~~
+
+The sizes were chosen on the schematic before layout by
+``python3 cells/CMP42_X1/sizing.py`` (part of ``make sizing``), whose whole
+table is in cells/CMP42_X1/sizing.txt. It runs the study of Section 2.4 on
+every arc from the five inputs to the three outputs, with every output
+loaded alike, and also forms the skew between SUM and CARRY of Section 6.3
+of the specification.
+
+With every channel at 0.15 um, the ratio of CIN to SUM fell to 0.751 at
+tt_025C_1v80 (0.01 ns and 0.5 fF). A multiplexer's data falls through its
+inverter's 0.42 um nfet faster than it rises through the 1.0 um hvt pfet,
+and the output inverter then rises fast as well, so the arcs that enter at a
+multiplexer's data come out fast on the rising output. The study lengthens
+the nfets of the inverters that drive data: cinb, x3b, x1b and x4b. The worst
+figures of each sizing are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inverter nfet L (um)
      - tt_025C_1v80 ratio
      - ss_100C_1v60 ratio
      - Skew, tt and ss
-   * - 0.30
-     - 0.55, 2 x 0.84
-     - 0.786 to 1.090
-     - 0.924 to 1.019
-     - 0.418, 0.447
-   * - 0.30
-     - 0.65, 2 x 0.84
-     - 0.811 to 1.243
-     - 0.952 to 1.219
-     - 0.439, 0.459
-   * - 0.35 (chosen)
-     - 0.55, 2 x 0.84
-     - 0.870 to 1.080
-     - 0.930 to 1.124
-     - 0.438, 0.448
-   * - 0.35
-     - 0.65, 2 x 0.84
-     - 0.897 to 1.246
-     - 0.930 to 1.242
-     - 0.458, 0.442
+   * - 0.15 everywhere
+     - 0.751 to 1.228
+     - 0.836 to 1.134
+     - 0.243, 0.286
+   * - CIN 0.25
+     - 0.764 to 1.224
+     - 0.848 to 1.138
+     - 0.295, 0.324
+   * - CIN and X3 0.25 (chosen)
+     - 0.828 to 1.222
+     - 0.894 to 1.137
+     - 0.295, 0.324
+   * - CIN, X3, X1 and X4 0.25
+     - 0.828 to 1.222
+     - 0.894 to 1.137
+     - 0.295, 0.324
+   * - CIN and X3 0.30
+     - 0.858 to 1.218
+     - 0.835 to 1.133
+     - 0.332, 0.366
+   * - CIN 0.25, X3 0.30, X1 0.25
+     - 0.828 to 1.220
+     - 0.894 to 1.135
+     - 0.295, 0.324
 
-The chosen sizing is FA_X1's, and its ratio lies inside the specification's
-aim of 0.85 to 1.18 at both corners. Its skew of 0.448 meets the limit of
-0.50 but not the aim of 0.25. The skew is largest from X4, which reaches
-CARRY through two stages (309 ps to SUM against 173 ps to CARRY at tt, at
-0.01 ns and 0.5 fF). The slowest delay at 0.06 ns and 5 fF is 725 ps at
-tt_025C_1v80 and 1155 ps at ss_100C_1v60 (X2 to SUM, through both adders).
+The chosen sizing is the one with the least input gate area within 0.03 of
+the best margin. Lengthening X1 and X4 as well moved no worst figure. Its
+ratio meets the binding limits at both corners and the aim of 0.85 to 1.18
+at ss_100C_1v60, while at tt_025C_1v80 the ratio of X3 to SUM at 0.06 ns
+and 0.5 fF (1.222) and of CIN to SUM (0.828) lie outside the aim. Its skew
+of 0.324 meets the limit of 0.50 but not the aim of 0.25, and is largest
+from CIN, which reaches CARRY through one multiplexer's data and SUM through
+the cinbb inverter as well (167 ps to SUM against 118 ps to CARRY at tt, at
+0.01 ns and 0.5 fF). The slowest delay at 0.06 ns and 5 fF is 354 ps at
+tt_025C_1v80 and 569 ps at ss_100C_1v60 (X2 to SUM), against 725 ps and
+1155 ps for the two mirror adders that the cell held before (Section 3.7).
 These are schematic figures, like those of Section 2.4.
 
 3.5 Layout
@@ -682,108 +767,71 @@ Section 2.2.
 5.3 Circuit
 ~~~~~~~~~~~
 
-RBA_X1 is the compressor of Section 3.3 with AN and BN inverted at the
-inputs and SUM inverted at the output. The first adder takes AP, BP and
-anb = !AN and gives HOUT and s1. anb is the latest of its inputs, so it
-drives the devices that FA_X1 gives to CIN. The second adder takes
-bnb = !BN, HIN and s1. Its sum stage node is !(t ^ HIN), which is SN, so that
-stage drives the SN pin itself and the digit needs no SUM inverter, and CP
-is an inverter from the second carry node. The cell holds 60 devices.
-
-The SN stage drives its output through up to three devices in series. With
-the CP inverter of CMP42_X1 (0.55 um and two 0.84 um fingers), the skew of
-Section 6.3 of the specification reached 0.76 at the largest load at
-tt_025C_1v80 (SN 3744 ps against CP 893 ps from HIN) in a run of the study
-of Section 5.4 on that schematic, which is not kept. The CP inverter is
-therefore one pfet finger and one nfet, both lengthened to the drive of the
-SN stage, so that both outputs slow down alike under load. The device sizes
-are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - Count
-     - W (um)
-     - L (um)
-   * - input inverter nfets (AN, BN)
-     - 2
-     - 0.42
-     - 0.15
-   * - input inverter pfets (AN, BN)
-     - 2
-     - 1.0
-     - 0.15
-   * - carry and sum stage nfets, both adders
-     - 24
-     - 0.42
-     - 0.35
-   * - carry and sum stage pfets, both adders
-     - 24
-     - 1.0
-     - 0.15
-   * - HOUT and s1 inverter nfets
-     - 2
-     - 0.55
-     - 0.15
-   * - HOUT and s1 inverter pfets, two fingers each
-     - 4
-     - 0.84
-     - 0.15
-   * - CP inverter nfet
-     - 1
-     - 0.42
-     - 0.65
-   * - CP inverter pfet
-     - 1
-     - 1.0
-     - 0.25
+RBA_X1 is the compressor of Section 3.3 with X1 = AP, X2 = BP, X3 = !AN,
+X4 = !BN and CIN = HIN. The first level forms a = AP ^ BP and
+b = !AN ^ !BN = AN ^ BN from the pins and their inverters, so that
+t = AP ^ AN ^ BP ^ BN as in CMP42_X1. The third level forms the sum itself,
+sum = t ? hinb : hinbb, so its inverter drives SN = !(t ^ HIN). The CP
+multiplexer takes hinb and bnbb = !bnb (BN restored), and the HOUT
+multiplexer takes apb and anbb = !anb (AN restored), because a pin never
+drives a multiplexer's data. The cell therefore has eight input inverters,
+two more than CMP42_X1, and holds 74 devices, 77 with the second pfet
+finger of each output inverter. The sizes are those of Section 3.3, with
+a 0.25 um nfet in the inverter that drives hinb.
 
 5.4 Sizing
 ~~~~~~~~~~
 
 The sizes were chosen on the schematic before layout by
 ``python3 cells/RBA_X1/sizing.py`` (part of ``make sizing``), whose whole
-table is in cells/RBA_X1/sizing.txt. It runs the shared arc study
-cells/lib/study.py under the conditions of Section 2.4 on every arc from the
-five inputs to the three outputs, with every output loaded alike, and it
-measures the skew between SN and CP. The mirror stages keep the sizing of
-CMP42_X1, and the study varies the channel lengths of the CP inverter. The
-worst figures of each sizing are listed below.
+table is in cells/RBA_X1/sizing.txt. It runs the study of Section 2.4 on
+every arc from the five inputs to the three outputs, with every output
+loaded alike, and forms the skew between SN and CP. As in CMP42_X1, the
+arcs that enter at a multiplexer's data came out fast on the rising output,
+here HIN to CP at 0.757 (tt_025C_1v80, 0.01 ns and 0.5 fF), and the study
+lengthens the nfets of the inverters that drive data: hinb, anbb, apb and
+bnbb. The worst figures of each sizing are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - CP inverter pfet L, nfet L (um)
+   * - Inverter nfet L (um)
      - tt_025C_1v80 ratio
      - ss_100C_1v60 ratio
      - Skew, tt and ss
-   * - 0.25, 0.50
-     - 0.924 to 1.173
-     - 0.907 to 1.223
-     - 0.432, 0.472
-   * - 0.25, 0.65 (chosen)
-     - 0.924 to 1.173
-     - 0.897 to 1.227
-     - 0.427, 0.409
-   * - 0.30, 0.80
-     - 0.924 to 1.174
-     - 0.907 to 1.268
-     - 0.308, 0.317
+   * - 0.15 everywhere
+     - 0.757 to 1.197
+     - 0.840 to 1.115
+     - 0.026, 0.037
+   * - HIN 0.25 (chosen)
+     - 0.844 to 1.197
+     - 0.904 to 1.148
+     - 0.051, 0.060
+   * - HIN and anbb 0.25
+     - 0.844 to 1.199
+     - 0.904 to 1.149
+     - 0.051, 0.060
+   * - HIN, anbb, AP and bnbb 0.25
+     - 0.844 to 1.217
+     - 0.904 to 1.149
+     - 0.037, 0.043
+   * - HIN and anbb 0.30
+     - 0.867 to 1.219
+     - 0.863 to 1.176
+     - 0.066, 0.080
+   * - HIN 0.25, anbb 0.30, AP 0.25
+     - 0.844 to 1.200
+     - 0.904 to 1.149
+     - 0.051, 0.060
 
-The chosen sizing has the best margin of the three, +0.081, which is set by
-the ratio of 1.227 of HIN to CP at ss_100C_1v60 and light load. Its skew
-meets the limit of 0.50 at every point, and its largest skew is at the
-largest load. A longer CP inverter lowers the skew further but raises that
-ratio. The slowest delay at 0.06 ns and 5 fF is 767 ps at tt_025C_1v80 and
-1214 ps at ss_100C_1v60 (AN to SN). These are schematic figures.
-
-The three candidates were picked from quicker runs of the same study, with a
-largest time step of 10 ps and the 0.06 ns slew only, over nine sizings at
-tt_025C_1v80 and seven at ss_100C_1v60. An earlier run at tt_025C_1v80 only,
-with the first CP inverter, varied the input inverter nfets from 0.15 to
-0.25 um long, which moved the worst ratio by less than 0.005 and left the
-skew at 0.76, so they keep 0.15 um. Those runs are not kept.
+The chosen sizing has the best margin, +0.105, which is set by the ratio of
+HIN to SN at tt_025C_1v80 (0.844 at 0.06 ns and 0.5 fF). Its ratio meets
+the binding limits at both corners and lies inside the aim of 0.85 to 1.18
+at ss_100C_1v60. The skew between SN and CP is at most 0.060, because both
+leave third-level multiplexers selected by t. The slowest delay at 0.06 ns
+and 5 fF is 385 ps at tt_025C_1v80 and 621 ps at ss_100C_1v60 (BP to SN),
+against 767 ps and 1214 ps for the two mirror adders that the digit held
+before (Section 5.7). These are schematic figures.
 
 5.5 Layout
 ~~~~~~~~~~

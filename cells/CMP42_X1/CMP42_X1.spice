@@ -1,94 +1,115 @@
 * ------------------------------------------------------------
-* CMP42_X1.spice: 4:2 compressor from two mirror adders, written by hand
+* CMP42_X1.spice: fast 4:2 compressor, written by hand
 * ------------------------------------------------------------
-* The second adder takes s1 = X1 ^ X2 ^ X3 on the inputs nearest its outputs,
-* which the first adder's CIN takes, because s1 is the last input to settle.
-* Its carry maj(s1, X4, CIN) equals t ? CIN : X4 with t = s1 ^ X4.
+* Three exclusive-or levels: a and b from and-or-invert gates, t from a
+* transmission-gate multiplexer selecting b or its complement by a, and the
+* outputs from multiplexers selected by t and a. Every pin drives only gates,
+* and every multiplexer output is restored by an inverter or by the one
+* multiplexer that it selects. Pass devices in series with a stage come
+* nearest its output for the later of their two inputs.
 
 .subckt CMP42_X1 X1 X2 X3 X4 CIN VGND VNB VPB VPWR CARRY COUT SUM
 
 * ------------------------------------------------------------
-* first carry stage: c1b = !maj(X1, X2, X3)
+* input inverters: x1b to x4b, cinb, and cinbb = CIN restored
 * ------------------------------------------------------------
-xn1  n2   X1   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn2  n2   X2   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn3  c1b  X3   n2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn4  c1b  X2   n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn5  n1   X1   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp1  p2   X1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp2  p2   X2   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp3  c1b  X3   p2   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp4  c1b  X2   p1   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp5  p1   X1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn1  x1b   X1    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp1  x1b   X1    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn2  x2b   X2    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp2  x2b   X2    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn3  x3b   X3    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.25
+xp3  x3b   X3    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn4  x4b   X4    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp4  x4b   X4    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn5  cinb  CIN   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.25
+xp5  cinb  CIN   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn6  cinbb cinb  VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp6  cinbb cinb  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first sum stage: s1b = !(X1 ^ X2 ^ X3)
+* first level: a = X1 ^ X2 and ab = !a
 * ------------------------------------------------------------
-xn6  s1b  c1b  n3   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn7  n3   X1   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn8  n3   X2   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn9  n3   X3   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn10 s1b  X3   n4   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn11 n4   X2   n5   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn12 n5   X1   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp6  s1b  c1b  p3   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp7  p3   X1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp8  p3   X2   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp9  p3   X3   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp10 s1b  X3   p4   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp11 p4   X2   p5   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp12 p5   X1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn11 a     x1b   n11   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn12 n11   x2b   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn13 a     X1    n12   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn14 n12   X2    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp11 p11   X1    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp12 p11   X2    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp13 a     x1b   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp14 a     x2b   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn15 ab    x1b   n13   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn16 n13   X2    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn17 ab    x2b   n14   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn18 n14   X1    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp15 p12   X1    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp16 p12   x2b   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp17 ab    x1b   p12   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp18 ab    X2    p12   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first adder's inverters: COUT and s1
+* first level: b = X3 ^ X4 and bb = !b
 * ------------------------------------------------------------
-xn13 COUT c1b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp13 COUT c1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp14 COUT c1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xn15 s1   s1b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp15 s1   s1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp16 s1   s1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn21 b     x3b   n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn22 n21   x4b   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn23 b     X3    n22   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn24 n22   X4    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp21 p21   X3    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp22 p21   X4    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp23 b     x3b   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp24 b     x4b   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn25 bb    x3b   n23   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn26 n23   X4    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn27 bb    x4b   n24   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn28 n24   X3    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp25 p22   X3    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp26 p22   x4b   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp27 bb    x3b   p22   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp28 bb    X4    p22   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* second carry stage: c2b = !maj(X4, CIN, s1)
+* second level: t = a ? bb : b and tb = !t
 * ------------------------------------------------------------
-xn21 n7   X4   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn22 n7   CIN  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn23 c2b  s1   n7   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn24 c2b  CIN  n6   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn25 n6   X4   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp21 p7   X4   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp22 p7   CIN  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp23 c2b  s1   p7   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp24 c2b  CIN  p6   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp25 p6   X4   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn31 t     a     bb    VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp31 t     ab    bb    VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn32 t     ab    b     VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp32 t     a     b     VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn33 tb    a     b     VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp33 tb    ab    b     VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn34 tb    ab    bb    VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp34 tb    a     bb    VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* second sum stage: s2b = !(X4 ^ CIN ^ s1)
+* third level: sumb = !SUM, carryb = !CARRY, coutb = !COUT
 * ------------------------------------------------------------
-xn26 s2b  c2b  n8   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn27 n8   X4   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn28 n8   CIN  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn29 n8   s1   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn30 s2b  s1   n9   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn31 n9   CIN  n10  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn32 n10  X4   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp26 s2b  c2b  p8   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp27 p8   X4   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp28 p8   CIN  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp29 p8   s1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp30 s2b  s1   p9   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp31 p9   CIN  p10  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp32 p10  X4   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn41 sumb  t     cinbb VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp41 sumb  tb    cinbb VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn42 sumb  tb    cinb  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp42 sumb  t     cinb  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn43 carryb t    cinb  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp43 carryb tb   cinb  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn44 carryb tb   x4b   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp44 carryb t    x4b   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn45 coutb a     x3b   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp45 coutb ab    x3b   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn46 coutb ab    x1b   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp46 coutb a     x1b   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* second adder's inverters: CARRY and SUM
+* output inverters
 * ------------------------------------------------------------
-xn33 CARRY c2b VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp33 CARRY c2b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp34 CARRY c2b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xn35 SUM  s2b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp35 SUM  s2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp36 SUM  s2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn51 SUM   sumb  VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp51 SUM   sumb  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xp52 SUM   sumb  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn53 CARRY carryb VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp53 CARRY carryb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xp54 CARRY carryb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn55 COUT  coutb VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp55 COUT  coutb VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xp56 COUT  coutb VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 .ends CMP42_X1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# -- sizing.py: CMP42_X1 stage length and inverter sizing study --------------
+# -- sizing.py: CMP42_X1 data inverter length study --------------------------
 
 import sys
 from pathlib import Path
@@ -10,28 +10,26 @@ import study
 
 CELL = library.CMP42_X1
 
-# stage nfets of both adders, and the inverters that drive s1 and the outputs
-STAGE_L   = (0.30, 0.35)
-INVERTERS = ((0.55, 0.84), (0.65, 0.84))
-STAGE     = [f"xn{index}" for index in (*range(1, 13), *range(21, 33))]
-INVERTER  = {"n": ("xn13", "xn15", "xn33", "xn35"),
-             "p": ("xp13", "xp14", "xp15", "xp16", "xp33", "xp34", "xp35", "xp36")}
+# A multiplexer's data falls through its inverter's nfet faster than it rises
+# through the hvt pfet, so the data arcs come out fast on the rising output.
+# The study lengthens those nfets: CIN (cinb), X3 (x3b), and X1 and X4 (x1b,
+# x4b), which also drive the and-or-invert gates.
+INVERTER = {"CIN": "xn5", "X3": "xn3", "X1": "xn1", "X4": "xn4"}
+LENGTHS  = {"base":        {},
+            "cin25":       {"CIN": 0.25},
+            "cin25_x3_25": {"CIN": 0.25, "X3": 0.25},
+            "all25":       {"CIN": 0.25, "X3": 0.25, "X1": 0.25, "X4": 0.25},
+            "cin30_x3_30": {"CIN": 0.30, "X3": 0.30},
+            "cin25_x3_30": {"CIN": 0.25, "X3": 0.30, "X1": 0.25}}
 
-CANDIDATES = {}
-PLAN = {}
-for length in STAGE_L:
-    for wn, wp in INVERTERS:
-        name = f"l{length:.2f}_n{wn:.2f}"
-        sizes = {device: {"l": length} for device in STAGE}
-        sizes.update({device: {"w": wn} for device in INVERTER["n"]})
-        sizes.update({device: {"w": wp} for device in INVERTER["p"]})
-        CANDIDATES[name] = sizes
-        PLAN[name] = (length, wn, wp)
+CANDIDATES = {name: {device: {"l": plan.get(pin, 0.15)} for pin, device in INVERTER.items()}
+              for name, plan in LENGTHS.items()}
 
 
 def describe(name):
-    length, wn, wp = PLAN[name]
-    return f"stage nfet L {length:.2f}, inverter nfet {wn:.2f} pfet 2 x {wp:.2f}"
+    plan = LENGTHS[name]
+    lengths = ", ".join(f"{pin} {plan.get(pin, 0.15):.2f}" for pin in INVERTER)
+    return f"inverter nfet L {lengths}"
 
 
 if __name__ == "__main__":

@@ -1,102 +1,117 @@
 * ------------------------------------------------------------
 * RBA_X1.spice: redundant-binary adder digit, written by hand
 * ------------------------------------------------------------
-* The 4:2 compressor of CMP42_X1 with AN and BN inverted at the inputs and
-* SUM inverted at the output. The second sum stage drives SN itself, because
-* its node is already !(t ^ HIN), so the digit needs no SUM inverter.
-* anb takes the first adder's CIN devices, nearest its outputs, because the
-* inverter makes it the later of that adder's inputs.
+* The fast 4:2 compressor of CMP42_X1 with X1 = AP, X2 = BP, X3 = !AN,
+* X4 = !BN and CIN = HIN. The third level forms SUM itself, so its inverter
+* drives SN. AN, BN and HIN are restored by a second inverter wherever a
+* multiplexer takes them as data, so every pin drives only gates.
 
 .subckt RBA_X1 AP AN BP BN HIN VGND VNB VPB VPWR CP HOUT SN
 
 * ------------------------------------------------------------
-* input inverters: anb = !AN, bnb = !BN
+* input inverters: apb, bpb, anb, bnb, hinb, and anbb, bnbb, hinbb restored
 * ------------------------------------------------------------
-xn41 anb  AN   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp41 anb  AN   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xn42 bnb  BN   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp42 bnb  BN   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn1  apb   AP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp1  apb   AP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn2  bpb   BP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp2  bpb   BP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn3  anb   AN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp3  anb   AN    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn4  bnb   BN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp4  bnb   BN    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn5  hinb  HIN   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.25
+xp5  hinb  HIN   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn6  hinbb hinb  VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp6  hinbb hinb  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn7  anbb  anb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp7  anbb  anb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn8  bnbb  bnb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp8  bnbb  bnb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first carry stage: c1b = !maj(AP, BP, anb)
+* first level: a = AP ^ BP and ab = !a
 * ------------------------------------------------------------
-xn1  n2   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn2  n2   BP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn3  c1b  anb  n2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn4  c1b  BP   n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn5  n1   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp1  p2   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp2  p2   BP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp3  c1b  anb  p2   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp4  c1b  BP   p1   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp5  p1   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn11 a     apb   n11   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn12 n11   bpb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn13 a     AP    n12   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn14 n12   BP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp11 p11   AP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp12 p11   BP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp13 a     apb   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp14 a     bpb   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn15 ab    apb   n13   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn16 n13   BP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn17 ab    bpb   n14   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn18 n14   AP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp15 p12   AP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp16 p12   bpb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp17 ab    apb   p12   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp18 ab    BP    p12   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first sum stage: s1b = !(AP ^ BP ^ anb)
+* first level: b = !AN ^ !BN and bb = !b
 * ------------------------------------------------------------
-xn6  s1b  c1b  n3   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn7  n3   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn8  n3   BP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn9  n3   anb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn10 s1b  anb  n4   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn11 n4   BP   n5   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn12 n5   AP   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp6  s1b  c1b  p3   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp7  p3   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp8  p3   BP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp9  p3   anb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp10 s1b  anb  p4   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp11 p4   BP   p5   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp12 p5   AP   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn21 b     AN    n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn22 n21   BN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn23 b     anb   n22   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn24 n22   bnb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp21 p21   AN    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp22 p21   BN    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp23 b     anb   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp24 b     bnb   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn25 bb    bnb   n23   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn26 n23   AN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn27 bb    anb   n24   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn28 n24   BN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp25 p22   anb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp26 p22   BN    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp27 bb    AN    p22   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xp28 bb    bnb   p22   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first adder's inverters: HOUT and s1
+* second level: t = a ? bb : b and tb = !t
 * ------------------------------------------------------------
-xn13 HOUT c1b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp13 HOUT c1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp14 HOUT c1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xn15 s1   s1b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
-xp15 s1   s1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-xp16 s1   s1b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn31 t     a     bb    VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp31 t     ab    bb    VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn32 t     ab    b     VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp32 t     a     b     VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn33 tb    a     b     VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp33 tb    ab    b     VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn34 tb    ab    bb    VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp34 tb    a     bb    VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* second carry stage: c2b = !maj(bnb, HIN, s1)
+* third level: sum = !SN, cpb = !CP, houtb = !HOUT
 * ------------------------------------------------------------
-xn21 n7   bnb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn22 n7   HIN  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn23 c2b  s1   n7   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn24 c2b  HIN  n6   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn25 n6   bnb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp21 p7   bnb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp22 p7   HIN  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp23 c2b  s1   p7   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp24 c2b  HIN  p6   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp25 p6   bnb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn41 sum   t     hinb  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp41 sum   tb    hinb  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn42 sum   tb    hinbb VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp42 sum   t     hinbb VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn43 cpb   t     hinb  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp43 cpb   tb    hinb  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn44 cpb   tb    bnbb  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp44 cpb   t     bnbb  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+xn45 houtb a     anbb  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp45 houtb ab    anbb  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn46 houtb ab    apb   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xp46 houtb a     apb   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* second sum stage: SN = !(bnb ^ HIN ^ s1) = !(t ^ HIN)
+* output inverters
 * ------------------------------------------------------------
-xn26 SN   c2b  n8   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn27 n8   bnb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn28 n8   HIN  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn29 n8   s1   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn30 SN   s1   n9   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn31 n9   HIN  n10  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xn32 n10  bnb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.35
-xp26 SN   c2b  p8   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp27 p8   bnb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp28 p8   HIN  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp29 p8   s1   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp30 SN   s1   p9   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp31 p9   HIN  p10  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp32 p10  bnb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-
-* ------------------------------------------------------------
-* second adder's carry inverter: CP
-* ------------------------------------------------------------
-* One finger of each, both long, so that CP has the drive of the SN stage
-* and the two outputs slow down alike under load.
-xn33 CP   c2b  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.65
-xp33 CP   c2b  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.25
+xn51 SN    sum   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp51 SN    sum   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xp52 SN    sum   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn53 CP    cpb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp53 CP    cpb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xp54 CP    cpb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xn55 HOUT  houtb VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp55 HOUT  houtb VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+xp56 HOUT  houtb VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 .ends RBA_X1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# -- sizing.py: RBA_X1 CP inverter sizing study ------------------------------
+# -- sizing.py: RBA_X1 data inverter length study ----------------------------
 
 import sys
 from pathlib import Path
@@ -10,22 +10,26 @@ import study
 
 CELL = library.RBA_X1
 
-# The mirror stages keep CMP42_X1's sizing. SN comes straight from the second
-# sum stage, so the CP inverter is made as weak as that stage to hold the
-# skew at the largest load: one pfet finger and one nfet, both lengthened.
-CARRY_L = ((0.25, 0.50), (0.25, 0.65), (0.30, 0.80))
+# A multiplexer's data falls through its inverter's nfet faster than it rises
+# through the hvt pfet, so the data arcs come out fast on the rising output.
+# The study lengthens those nfets: HIN (hinb), anbb and bnbb, and AP (apb),
+# which also drives the and-or-invert gates.
+INVERTER = {"HIN": "xn5", "anbb": "xn7", "AP": "xn1", "bnbb": "xn8"}
+LENGTHS  = {"base":          {},
+            "hin25":         {"HIN": 0.25},
+            "hin25_anbb25":  {"HIN": 0.25, "anbb": 0.25},
+            "all25":         {"HIN": 0.25, "anbb": 0.25, "AP": 0.25, "bnbb": 0.25},
+            "hin30_anbb30":  {"HIN": 0.30, "anbb": 0.30},
+            "hin25_anbb30":  {"HIN": 0.25, "anbb": 0.30, "AP": 0.25}}
 
-CANDIDATES = {}
-PLAN = {}
-for pfet_l, nfet_l in CARRY_L:
-    name = f"p{pfet_l:.2f}_n{nfet_l:.2f}"
-    CANDIDATES[name] = {"xp33": {"l": pfet_l}, "xn33": {"l": nfet_l}}
-    PLAN[name] = (pfet_l, nfet_l)
+CANDIDATES = {name: {device: {"l": plan.get(pin, 0.15)} for pin, device in INVERTER.items()}
+              for name, plan in LENGTHS.items()}
 
 
 def describe(name):
-    pfet_l, nfet_l = PLAN[name]
-    return f"CP inverter pfet 1.0 L {pfet_l:.2f}, nfet 0.42 L {nfet_l:.2f}"
+    plan = LENGTHS[name]
+    lengths = ", ".join(f"{pin} {plan.get(pin, 0.15):.2f}" for pin in INVERTER)
+    return f"inverter nfet L {lengths}"
 
 
 if __name__ == "__main__":
