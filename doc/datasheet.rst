@@ -327,8 +327,9 @@ below.
      - x1b to x4b, cinb, and cinbb = CIN restored
      - six inverters
    * - first
-     - a = X1 ^ X2, ab = !a, b = X3 ^ X4, bb = !b
-     - four AOI22 gates, each fed by two pins and their inverters
+     - a = X1 ^ X2 and b = X3 ^ X4, with ab = !a and bb = !b
+     - two AOI22 gates, each fed by two pins and their inverters, and two
+       inverters
    * - second
      - t = a ? bb : b and tb = !t
      - two transmission-gate multiplexers selected by a and ab
@@ -342,13 +343,24 @@ below.
 
 Every input pin drives only gates, so its capacitance does not depend on the
 cell's state. The data of every multiplexer is an inverter's output, and its
-select is an AOI22 output or, for the sumb and carryb multiplexers, the
-output of the second-level multiplexer. No path crosses more than two
+select is a first-level output or, for the sumb and carryb multiplexers,
+the output of the second-level multiplexer. No path crosses more than two
 transmission gates between restoring stages, and every output is driven by
-an inverter. The slowest path runs from X1 or X2 through its inverter, the
-AOI22 gate, the t multiplexer's select and the sumb multiplexer's select to
-SUM. The cell holds 70 devices, 73 with the second pfet finger of each
-output inverter. The device sizes are given below.
+an inverter. The slowest paths run from an input through its inverter, the
+AOI22 gate and the bb inverter into the t multiplexer's data, or through the
+a-side AOI22 gate into its select, and then through the sumb multiplexer's
+select to SUM. The cell holds 58 devices, 61 with the second pfet finger of
+each output inverter.
+
+The complements ab and bb were first formed by a second AOI22 gate of each
+pair, as Section 3.4 of the specification draws the structure. That circuit
+(70 devices) reached SUM in 354 ps at tt_025C_1v80 and 569 ps at
+ss_100C_1v60 on the schematic (0.06 ns and 5 fF), but its layout needed
+64 sites against the limit of 56, because each AOI22 pair took two
+diffusion islands and all six met1 rows, and the second-level multiplexers,
+where a, ab, b, bb, t and tb meet, needed three met2 straps as well. With
+inverters for ab and bb the same schematic run gives 424 to 452 ps at
+tt_025C_1v80 (Section 3.4). The device sizes are given below.
 
 .. list-table::
    :header-rows: 1
@@ -370,11 +382,19 @@ output inverter. The device sizes are given below.
      - 1.0
      - 0.15
    * - AOI22 nfets
-     - 16
+     - 8
      - 0.42
      - 0.15
    * - AOI22 pfets
-     - 16
+     - 8
+     - 1.0
+     - 0.15
+   * - ab and bb inverter nfets
+     - 2
+     - 0.55
+     - 0.15
+   * - ab and bb inverter pfets
+     - 2
      - 1.0
      - 0.15
    * - multiplexer nfets
@@ -409,53 +429,52 @@ tt_025C_1v80 (0.01 ns and 0.5 fF). A multiplexer's data falls through its
 inverter's 0.42 um nfet faster than it rises through the 1.0 um hvt pfet,
 and the output inverter then rises fast as well, so the arcs that enter at a
 multiplexer's data come out fast on the rising output. The study lengthens
-the nfets of the inverters that drive data: cinb, x3b, x1b and x4b. The worst
-figures of each sizing are listed below.
+the nfets of the inverters that drive data (cinb, x3b, x1b and x4b) and
+widens the nfets of the ab and bb inverters. The worst figures of each
+sizing are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Inverter nfet L (um)
+   * - Inverter nfet L (um), ab and bb nfet W (um)
      - tt_025C_1v80 ratio
      - ss_100C_1v60 ratio
      - Skew, tt and ss
-   * - 0.15 everywhere
-     - 0.751 to 1.228
-     - 0.836 to 1.134
-     - 0.243, 0.286
-   * - CIN 0.25
-     - 0.764 to 1.224
-     - 0.848 to 1.138
-     - 0.295, 0.324
-   * - CIN and X3 0.25 (chosen)
-     - 0.828 to 1.222
-     - 0.894 to 1.137
-     - 0.295, 0.324
-   * - CIN, X3, X1 and X4 0.25
-     - 0.828 to 1.222
-     - 0.894 to 1.137
-     - 0.295, 0.324
-   * - CIN and X3 0.30
-     - 0.858 to 1.218
-     - 0.835 to 1.133
-     - 0.332, 0.366
-   * - CIN 0.25, X3 0.30, X1 0.25
-     - 0.828 to 1.220
-     - 0.894 to 1.135
-     - 0.295, 0.324
+   * - 0.15 everywhere, 0.42
+     - 0.751 to 1.255
+     - 0.828 to 1.219
+     - 0.241, 0.286
+   * - CIN 0.25, 0.42
+     - 0.760 to 1.263
+     - 0.837 to 1.218
+     - 0.292, 0.323
+   * - CIN and X3 0.25, 0.42
+     - 0.828 to 1.263
+     - 0.837 to 1.218
+     - 0.292, 0.323
+   * - CIN and X3 0.25, 0.55 (chosen)
+     - 0.822 to 1.238
+     - 0.820 to 1.182
+     - 0.292, 0.322
+   * - CIN, X3, X1 and X4 0.25, 0.42
+     - 0.805 to 1.309
+     - 0.812 to 1.265
+     - 0.292, 0.323
+   * - CIN and X3 0.30, 0.42
+     - 0.831 to 1.271
+     - 0.837 to 1.228
+     - 0.329, 0.364
 
-The chosen sizing is the one with the least input gate area within 0.03 of
-the best margin. Lengthening X1 and X4 as well moved no worst figure. Its
-ratio meets the binding limits at both corners and the aim of 0.85 to 1.18
-at ss_100C_1v60, while at tt_025C_1v80 the ratio of X3 to SUM at 0.06 ns
-and 0.5 fF (1.222) and of CIN to SUM (0.828) lie outside the aim. Its skew
-of 0.324 meets the limit of 0.50 but not the aim of 0.25, and is largest
-from CIN, which reaches CARRY through one multiplexer's data and SUM through
-the cinbb inverter as well (167 ps to SUM against 118 ps to CARRY at tt, at
-0.01 ns and 0.5 fF). The slowest delay at 0.06 ns and 5 fF is 354 ps at
-tt_025C_1v80 and 569 ps at ss_100C_1v60 (X2 to SUM), against 725 ps and
-1155 ps for the two mirror adders that the cell held before (Section 3.7).
-These are schematic figures, like those of Section 2.4.
+The chosen sizing has the best margin, +0.072, which is set by the ratio of
+X1 to SUM at tt_025C_1v80 (1.238 at 0.01 ns and 0.5 fF). Its ratio meets
+the binding limits at both corners but lies outside the aim of 0.85 to 1.18
+at both. Its skew of 0.322 meets the limit of 0.50 but not the aim of 0.25,
+and is largest from CIN, which reaches SUM through the cinbb inverter as
+well (167 ps to SUM against 118 ps to CARRY at tt, at 0.01 ns and 0.5 fF).
+The slowest delay at 0.06 ns and 5 fF is 448 ps at tt_025C_1v80 and 709 ps
+at ss_100C_1v60 (X1 to SUM), against 725 ps and 1155 ps for the two mirror
+adders that the cell held before (Section 3.7). These are schematic
+figures, like those of Section 2.4.
 
 3.5 Layout
 ~~~~~~~~~~
@@ -767,17 +786,19 @@ Section 2.2.
 5.3 Circuit
 ~~~~~~~~~~~
 
-RBA_X1 is the compressor of Section 3.3 with X1 = AP, X2 = BP, X3 = !AN,
-X4 = !BN and CIN = HIN. The first level forms a = AP ^ BP and
-b = !AN ^ !BN = AN ^ BN from the pins and their inverters, so that
-t = AP ^ AN ^ BP ^ BN as in CMP42_X1. The third level forms the sum itself,
-sum = t ? hinb : hinbb, so its inverter drives SN = !(t ^ HIN). The CP
-multiplexer takes hinb and bnbb = !bnb (BN restored), and the HOUT
-multiplexer takes apb and anbb = !anb (AN restored), because a pin never
-drives a multiplexer's data. The cell therefore has eight input inverters,
-two more than CMP42_X1, and holds 74 devices, 77 with the second pfet
-finger of each output inverter. The sizes are those of Section 3.3, with
-a 0.25 um nfet in the inverter that drives hinb.
+RBA_X1 is the compressor of Section 3.3 with X1 = AP, X2 = !AN, X3 = BP,
+X4 = !BN and CIN = HIN. The first level forms a = AP ^ !AN from AP, AN and
+their inverters and b = BP ^ !BN from BP, BN and theirs, so that
+t = a ^ b = AP ^ AN ^ BP ^ BN. COUT of the compressor is
+maj(AP, !AN, BP) = HOUT, and its multiplexer selects between the inverters
+of AP and BP (houtb = a ? bpb : apb), so AN needs no second inverter. The
+third level forms the sum itself, sum = t ? hinb : hinbb, so its inverter
+drives SN = !(t ^ HIN). The CP multiplexer takes hinb and bnbb = !bnb (BN
+restored), because a pin never drives a multiplexer's data. The cell has
+seven input inverters, one more than CMP42_X1, and holds 60 devices, 63 with
+the second pfet finger of each output inverter. The sizes are those of
+Section 3.3, except that the nfets of the inverters that drive hinb and bpb
+are 0.25 um long and those of the ab and bb inverters are 0.42 um wide.
 
 5.4 Sizing
 ~~~~~~~~~~
@@ -788,50 +809,53 @@ table is in cells/RBA_X1/sizing.txt. It runs the study of Section 2.4 on
 every arc from the five inputs to the three outputs, with every output
 loaded alike, and forms the skew between SN and CP. As in CMP42_X1, the
 arcs that enter at a multiplexer's data came out fast on the rising output,
-here HIN to CP at 0.757 (tt_025C_1v80, 0.01 ns and 0.5 fF), and the study
-lengthens the nfets of the inverters that drive data: hinb, anbb, apb and
-bnbb. The worst figures of each sizing are listed below.
+here HIN to CP at 0.755 (tt_025C_1v80, 0.01 ns and 0.5 fF), and the study
+lengthens the nfets of the inverters that drive data (hinb, bpb, apb and
+bnbb) and widens those of the ab and bb inverters. The worst figures of each
+sizing are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Inverter nfet L (um)
+   * - Inverter nfet L (um), ab and bb nfet W (um)
      - tt_025C_1v80 ratio
      - ss_100C_1v60 ratio
      - Skew, tt and ss
-   * - 0.15 everywhere
-     - 0.757 to 1.197
-     - 0.840 to 1.115
-     - 0.026, 0.037
-   * - HIN 0.25 (chosen)
-     - 0.844 to 1.197
-     - 0.904 to 1.148
-     - 0.051, 0.060
-   * - HIN and anbb 0.25
-     - 0.844 to 1.199
-     - 0.904 to 1.149
-     - 0.051, 0.060
-   * - HIN, anbb, AP and bnbb 0.25
-     - 0.844 to 1.217
-     - 0.904 to 1.149
-     - 0.037, 0.043
-   * - HIN and anbb 0.30
-     - 0.867 to 1.219
-     - 0.863 to 1.176
-     - 0.066, 0.080
-   * - HIN 0.25, anbb 0.30, AP 0.25
-     - 0.844 to 1.200
-     - 0.904 to 1.149
-     - 0.051, 0.060
+   * - 0.15 everywhere, 0.42
+     - 0.755 to 1.143
+     - 0.839 to 1.168
+     - 0.019, 0.014
+   * - HIN 0.25, 0.42
+     - 0.760 to 1.164
+     - 0.848 to 1.189
+     - 0.019, 0.014
+   * - HIN 0.25, 0.55
+     - 0.761 to 1.162
+     - 0.851 to 1.185
+     - 0.019, 0.004
+   * - HIN and BP 0.25, 0.42 (chosen)
+     - 0.835 to 1.165
+     - 0.857 to 1.190
+     - 0.019, 0.016
+   * - HIN, BP, AP and bnbb 0.25, 0.42
+     - 0.831 to 1.202
+     - 0.834 to 1.222
+     - 0.019, 0.012
+   * - HIN and BP 0.30, 0.42
+     - 0.867 to 1.178
+     - 0.867 to 1.209
+     - 0.024, 0.017
 
-The chosen sizing has the best margin, +0.105, which is set by the ratio of
-HIN to SN at tt_025C_1v80 (0.844 at 0.06 ns and 0.5 fF). Its ratio meets
-the binding limits at both corners and lies inside the aim of 0.85 to 1.18
-at ss_100C_1v60. The skew between SN and CP is at most 0.060, because both
-leave third-level multiplexers selected by t. The slowest delay at 0.06 ns
-and 5 fF is 385 ps at tt_025C_1v80 and 621 ps at ss_100C_1v60 (BP to SN),
-against 767 ps and 1214 ps for the two mirror adders that the digit held
-before (Section 5.7). These are schematic figures.
+The chosen sizing is the one with the least input gate area within 0.03 of
+the best margin (+0.121). Its margin of +0.107 is set by the ratio of BP to
+HOUT at tt_025C_1v80 (0.835 at 0.06 ns and 0.5 fF). Its ratio meets the
+binding limits at both corners and lies inside the aim of 0.85 to 1.18
+except at those two ends (0.835 at tt, 1.190 at ss). The skew between SN
+and CP is at most 0.019, because both leave third-level multiplexers
+selected by t. The slowest delay at 0.06 ns and 5 fF is 466 ps at
+tt_025C_1v80 and 751 ps at ss_100C_1v60 (AP to SN), against 767 ps and
+1214 ps for the two mirror adders that the digit held before (Section 5.7).
+These are schematic figures.
 
 5.5 Layout
 ~~~~~~~~~~

@@ -1,8 +1,9 @@
 * ------------------------------------------------------------
 * CMP42_X1.spice: fast 4:2 compressor, written by hand
 * ------------------------------------------------------------
-* Three exclusive-or levels: a and b from and-or-invert gates, t from a
-* transmission-gate multiplexer selecting b or its complement by a, and the
+* Three exclusive-or levels: a and b from and-or-invert gates with their
+* complements from inverters, t from a transmission-gate multiplexer
+* selecting b or its complement by a, and the
 * outputs from multiplexers selected by t and a. Every pin drives only gates,
 * and every multiplexer output is restored by an inverter or by the one
 * multiplexer that it selects. Pass devices in series with a stage come
@@ -27,7 +28,7 @@ xn6  cinbb cinb  VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xp6  cinbb cinb  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first level: a = X1 ^ X2 and ab = !a
+* first level: a = X1 ^ X2, and ab = !a from an inverter
 * ------------------------------------------------------------
 xn11 a     x1b   n11   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xn12 n11   x2b   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
@@ -38,17 +39,11 @@ xp12 p11   X2    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp13 a     x1b   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp14 a     x2b   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
-xn15 ab    x1b   n13   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn16 n13   X2    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn17 ab    x2b   n14   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn18 n14   X1    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp15 p12   X1    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp16 p12   x2b   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp17 ab    x1b   p12   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp18 ab    X2    p12   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn15 ab    a     VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp15 ab    a     VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
-* first level: b = X3 ^ X4 and bb = !b
+* first level: b = X3 ^ X4, and bb = !b from an inverter
 * ------------------------------------------------------------
 xn21 b     x3b   n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xn22 n21   x4b   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
@@ -59,14 +54,8 @@ xp22 p21   X4    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp23 b     x3b   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp24 b     x4b   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
-xn25 bb    x3b   n23   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn26 n23   X4    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn27 bb    x4b   n24   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn28 n24   X3    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xp25 p22   X3    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp26 p22   x4b   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp27 bb    x3b   p22   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
-xp28 bb    X4    p22   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+xn25 bb    b     VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.15
+xp25 bb    b     VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * ------------------------------------------------------------
 * second level: t = a ? bb : b and tb = !t

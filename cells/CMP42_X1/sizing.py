@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# -- sizing.py: CMP42_X1 data inverter length study --------------------------
+# -- sizing.py: CMP42_X1 data inverter and ab/bb inverter study --------------
 
 import sys
 from pathlib import Path
@@ -13,23 +13,31 @@ CELL = library.CMP42_X1
 # A multiplexer's data falls through its inverter's nfet faster than it rises
 # through the hvt pfet, so the data arcs come out fast on the rising output.
 # The study lengthens those nfets: CIN (cinb), X3 (x3b), and X1 and X4 (x1b,
-# x4b), which also drive the and-or-invert gates.
+# x4b), which also drive the and-or-invert gates. It also widens the nfets of
+# the inverters that form ab and bb.
 INVERTER = {"CIN": "xn5", "X3": "xn3", "X1": "xn1", "X4": "xn4"}
-LENGTHS  = {"base":        {},
-            "cin25":       {"CIN": 0.25},
-            "cin25_x3_25": {"CIN": 0.25, "X3": 0.25},
-            "all25":       {"CIN": 0.25, "X3": 0.25, "X1": 0.25, "X4": 0.25},
-            "cin30_x3_30": {"CIN": 0.30, "X3": 0.30},
-            "cin25_x3_30": {"CIN": 0.25, "X3": 0.30, "X1": 0.25}}
+SELECT   = ("xn15", "xn25")
+PLANS    = {"base":          ({}, 0.42),
+            "cin25":         ({"CIN": 0.25}, 0.42),
+            "cin25_x3_25":   ({"CIN": 0.25, "X3": 0.25}, 0.42),
+            "cin25_x3_25_w": ({"CIN": 0.25, "X3": 0.25}, 0.55),
+            "all25":         ({"CIN": 0.25, "X3": 0.25, "X1": 0.25, "X4": 0.25}, 0.42),
+            "cin30_x3_30":   ({"CIN": 0.30, "X3": 0.30}, 0.42)}
 
-CANDIDATES = {name: {device: {"l": plan.get(pin, 0.15)} for pin, device in INVERTER.items()}
-              for name, plan in LENGTHS.items()}
+
+def sizes(lengths, width):
+    found = {device: {"l": lengths.get(pin, 0.15)} for pin, device in INVERTER.items()}
+    found.update({device: {"w": width} for device in SELECT})
+    return found
+
+
+CANDIDATES = {name: sizes(*plan) for name, plan in PLANS.items()}
 
 
 def describe(name):
-    plan = LENGTHS[name]
-    lengths = ", ".join(f"{pin} {plan.get(pin, 0.15):.2f}" for pin in INVERTER)
-    return f"inverter nfet L {lengths}"
+    lengths, width = PLANS[name]
+    text = ", ".join(f"{pin} {lengths.get(pin, 0.15):.2f}" for pin in INVERTER)
+    return f"inverter nfet L {text}, ab and bb inverter nfet W {width:.2f}"
 
 
 if __name__ == "__main__":

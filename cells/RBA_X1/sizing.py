@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# -- sizing.py: RBA_X1 data inverter length study ----------------------------
+# -- sizing.py: RBA_X1 data inverter and ab/bb inverter study ----------------
 
 import sys
 from pathlib import Path
@@ -12,24 +12,32 @@ CELL = library.RBA_X1
 
 # A multiplexer's data falls through its inverter's nfet faster than it rises
 # through the hvt pfet, so the data arcs come out fast on the rising output.
-# The study lengthens those nfets: HIN (hinb), anbb and bnbb, and AP (apb),
-# which also drives the and-or-invert gates.
-INVERTER = {"HIN": "xn5", "anbb": "xn7", "AP": "xn1", "bnbb": "xn8"}
-LENGTHS  = {"base":          {},
-            "hin25":         {"HIN": 0.25},
-            "hin25_anbb25":  {"HIN": 0.25, "anbb": 0.25},
-            "all25":         {"HIN": 0.25, "anbb": 0.25, "AP": 0.25, "bnbb": 0.25},
-            "hin30_anbb30":  {"HIN": 0.30, "anbb": 0.30},
-            "hin25_anbb30":  {"HIN": 0.25, "anbb": 0.30, "AP": 0.25}}
+# The study lengthens those nfets: HIN (hinb), BP and AP (bpb and apb, which
+# also drive the and-or-invert gates) and bnbb. It also widens the nfets of
+# the inverters that form ab and bb.
+INVERTER = {"HIN": "xn5", "BP": "xn3", "AP": "xn1", "bnbb": "xn7"}
+SELECT   = ("xn15", "xn25")
+PLANS    = {"base":          ({}, 0.42),
+            "hin25":         ({"HIN": 0.25}, 0.42),
+            "hin25_w":       ({"HIN": 0.25}, 0.55),
+            "hin25_bp25":    ({"HIN": 0.25, "BP": 0.25}, 0.42),
+            "all25":         ({"HIN": 0.25, "BP": 0.25, "AP": 0.25, "bnbb": 0.25}, 0.42),
+            "hin30_bp30":    ({"HIN": 0.30, "BP": 0.30}, 0.42)}
 
-CANDIDATES = {name: {device: {"l": plan.get(pin, 0.15)} for pin, device in INVERTER.items()}
-              for name, plan in LENGTHS.items()}
+
+def sizes(lengths, width):
+    found = {device: {"l": lengths.get(pin, 0.15)} for pin, device in INVERTER.items()}
+    found.update({device: {"w": width} for device in SELECT})
+    return found
+
+
+CANDIDATES = {name: sizes(*plan) for name, plan in PLANS.items()}
 
 
 def describe(name):
-    plan = LENGTHS[name]
-    lengths = ", ".join(f"{pin} {plan.get(pin, 0.15):.2f}" for pin in INVERTER)
-    return f"inverter nfet L {lengths}"
+    lengths, width = PLANS[name]
+    text = ", ".join(f"{pin} {lengths.get(pin, 0.15):.2f}" for pin in INVERTER)
+    return f"inverter nfet L {text}, ab and bb inverter nfet W {width:.2f}"
 
 
 if __name__ == "__main__":

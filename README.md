@@ -67,7 +67,7 @@ reads.
 |---|---|
 | aplint/ | the Rust crate of aplint, the library checker (doc/aplint.rst is its manual) |
 | spec/ | aplint's specification file of the arith library |
-| cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder body, the sizing study (which runs `aplint characterise` on each sized schematic) and library.toml (the cells' pins, functions and characterisation corners) in cells/lib |
+| cells/ | Magic Tcl layout, hand-written schematic and pre-layout sizing study of each cell (`make sizing`); shared Tcl procedures, the mirror adder and fast compressor bodies, the sizing study (which runs `aplint characterise` on each sized schematic) and library.toml (the cells' pins, functions and characterisation corners) in cells/lib |
 | benches/ | the own bench of each central cell beside its kit reference, which signoff runs after extraction; the decks are written by benches/generate.py (`make benches`) and their figures by benches/figures.py |
 | lef/, lib/, verilog/ | committed views, each equal to its rebuilt copy: Magic's LEF, the Liberty of `aplint characterise` and the Verilog of `aplint verilog`; lib/summary.py writes the datasheet's table of Liberty figures, on the Python scripts' Liberty reader lib/liberty.py |
 | signoff/ | arith.toml, the locked arith.limits.toml and the list of open items |
