@@ -42,7 +42,7 @@ specification and the kit reference that they are measured against.
      - sky130_fd_sc_hd__fa_1 (16)
    * - CMP42_X1
      - 4:2 compressor
-     - 53
+     - 54
      - 56
      - two sky130_fd_sc_hd__fa_1 (32)
    * - SRBA_X1P
@@ -52,7 +52,7 @@ specification and the kit reference that they are measured against.
      - sky130_fd_sc_hd__xor2_1 and or2_1 (12)
    * - RBA_X1
      - redundant-binary adder digit
-     - 54
+     - 56
      - 56
      - two sky130_fd_sc_hd__fa_1 and three inv_1 (41)
 
@@ -256,7 +256,7 @@ The kit reference is two sky130_fd_sc_hd__fa_1.
 3.2 Pins
 ~~~~~~~~
 
-The pins are listed below, with the lattice point that each holds as in
+The pins are listed below, with the lattice points that each holds as in
 Section 2.2.
 
 .. list-table::
@@ -265,39 +265,39 @@ Section 2.2.
    * - Pin
      - Direction
      - Layer
-     - Lattice point (um)
+     - Lattice points (um)
    * - X1
      - input
-     - met1 track at y = 0.84
-     - (1.61, 0.85)
+     - li1 pad and met1
+     - (4.37, 1.19), (2.53, 0.51), (2.99, 0.51)
    * - X2
      - input
-     - met1 track at y = 1.165
-     - (3.91, 1.19)
+     - li1 pad
+     - (2.07, 1.19)
    * - X3
      - input
-     - met1 track at y = 1.49
-     - (5.29, 1.53)
+     - li1 pad
+     - (22.77, 1.19)
    * - X4
      - input
-     - met1 track at y = 0.84
-     - (13.57, 0.85)
+     - li1 pad and met1
+     - (20.47, 1.19), (22.31, 0.51), (22.77, 0.51)
    * - CIN
      - input
-     - met1 track at y = 1.165
-     - (22.77, 1.19)
+     - li1 pad
+     - (13.57, 1.19)
    * - CARRY
      - output
      - li1
-     - (12.65, 0.51)
+     - (19.09, 0.51), (19.55, 0.51)
    * - COUT
      - output
      - li1
-     - (0.69, 0.51)
+     - (7.59, 0.51)
    * - SUM
      - output
      - li1
-     - (23.69, 0.51)
+     - (12.65, 0.51)
    * - VPWR, VGND
      - supply
      - met1 and li1 rails
@@ -346,21 +346,21 @@ cell's state. The data of every multiplexer is an inverter's output, and its
 select is a first-level output or, for the sumb and carryb multiplexers,
 the output of the second-level multiplexer. No path crosses more than two
 transmission gates between restoring stages, and every output is driven by
-an inverter. The slowest paths run from an input through its inverter, the
-AOI22 gate and the bb inverter into the t multiplexer's data, or through the
-a-side AOI22 gate into its select, and then through the sumb multiplexer's
-select to SUM. The cell holds 58 devices, 61 with the second pfet finger of
-each output inverter.
+an inverter. The slowest path runs from X1 through its inverter, the a-side
+AOI22 gate and the ab inverter into the t multiplexer's select, and then
+through the sumb multiplexer's select to SUM. The cell holds 58 devices, 61
+with the second pfet finger of each output inverter.
 
 The complements ab and bb were first formed by a second AOI22 gate of each
 pair, as Section 3.4 of the specification draws the structure. That circuit
 (70 devices) reached SUM in 354 ps at tt_025C_1v80 and 569 ps at
-ss_100C_1v60 on the schematic (0.06 ns and 5 fF), but its layout needed
-64 sites against the limit of 56, because each AOI22 pair took two
-diffusion islands and all six met1 rows, and the second-level multiplexers,
-where a, ab, b, bb, t and tb meet, needed three met2 straps as well. With
-inverters for ab and bb the same schematic run gives 424 to 452 ps at
-tt_025C_1v80 (Section 3.4). The device sizes are given below.
+ss_100C_1v60 on the schematic (0.06 ns and 5 fF). A layout of it, drawn
+and not kept, passed drc and lvs at 64 sites against the limit of 56, and
+that of RBA_X1 was 69 sites wide and broke the latch-up rule, because each AOI22 pair took two diffusion islands and all
+six met1 rows, and the second-level multiplexers, where a, ab, b, bb, t and
+tb meet, needed three met2 straps as well. With
+inverters for ab and bb the chosen sizing of Section 3.4 gives 448 ps and
+709 ps. The device sizes are given below.
 
 .. list-table::
    :header-rows: 1
@@ -441,27 +441,27 @@ sizing are listed below.
      - ss_100C_1v60 ratio
      - Skew, tt and ss
    * - 0.15 everywhere, 0.42
-     - 0.751 to 1.255
-     - 0.828 to 1.219
+     - 0.751 to 1.252
+     - 0.829 to 1.216
      - 0.241, 0.286
    * - CIN 0.25, 0.42
-     - 0.760 to 1.263
-     - 0.837 to 1.218
+     - 0.751 to 1.262
+     - 0.838 to 1.217
      - 0.292, 0.323
    * - CIN and X3 0.25, 0.42
-     - 0.828 to 1.263
-     - 0.837 to 1.218
+     - 0.827 to 1.262
+     - 0.838 to 1.217
      - 0.292, 0.323
    * - CIN and X3 0.25, 0.55 (chosen)
-     - 0.822 to 1.238
-     - 0.820 to 1.182
+     - 0.821 to 1.238
+     - 0.820 to 1.180
      - 0.292, 0.322
    * - CIN, X3, X1 and X4 0.25, 0.42
-     - 0.805 to 1.309
-     - 0.812 to 1.265
+     - 0.805 to 1.306
+     - 0.813 to 1.262
      - 0.292, 0.323
    * - CIN and X3 0.30, 0.42
-     - 0.831 to 1.271
+     - 0.831 to 1.270
      - 0.837 to 1.228
      - 0.329, 0.364
 
@@ -479,13 +479,27 @@ figures, like those of Section 2.4.
 3.5 Layout
 ~~~~~~~~~~
 
-CMP42_X1 is 53 sites wide (24.38 um), an area of 66.31 um², against 32 sites
-and 40.04 um² for two fa_1, which is 1.66 times the kit reference and within
-the specification's limit of 56 sites. Both adders are drawn by the shared
-procedure of cells/lib/mirror_adder.tcl, the second 12.17 um to the right of
-the first. s1 leaves the first adder's SUM link in li1 below the pfets and
-rises in met1 between the adders to the second adder's CIN track, which is
-extended to meet it. CARRY and COUT are li1 pins as FA_X1's COUT is.
+CMP42_X1 is 54 sites wide (24.84 um), an area of 67.56 um², against 32 sites
+and 40.04 um² for two fa_1, which is 1.69 times the kit reference and within
+the specification's limit of 56 sites. The body is drawn by the shared
+procedure of cells/lib/fast_compressor.tcl, and each multiplexer by the
+transmission-gate procedure of cells/lib/draw.tcl. From left to right the
+cell holds the a-side AOI22 gate, the X2 inverter with the ab inverter on
+its supply, the X1 inverter, the coutb multiplexer and COUT inverter, the t
+and tb multiplexers, the SUM and CIN inverters on one supply, the cinbb
+inverter, the sumb and carryb multiplexers on a shared cinb diffusion, the
+CARRY inverter and the b side, drawn as a mirror of the a side.
+
+The inputs are li1 pins on their poly pads. Each side uses the six met1
+rows of the cell for its gate inputs, the AOI22 output, the pull-up node and
+the ab or bb exit, and the middle carries a, ab, t, tb, x1b, cinb, cinbb
+and x4b on the same rows. Three nets have no free row between their sides
+and run on horizontal met2 straps, which the LEF covers with a met2
+obstruction. They are b (at y = 0.14 um over the ground rail, 15.75 um
+long), bb (at 2.21 um, 13.04 um) and x3b (at 1.86 um, 15.68 um). No strap
+lies over a pin's lattice point. The series order of the b gate's two
+nfet stacks puts x4b and X4 next to b, so that x4b stays beside the carryb
+multiplexer.
 
 3.6 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~
@@ -732,7 +746,7 @@ sky130_fd_sc_hd__fa_1 and three sky130_fd_sc_hd__inv_1.
 5.2 Pins
 ~~~~~~~~
 
-The pins are listed below, with the lattice point that each holds as in
+The pins are listed below, with the lattice points that each holds as in
 Section 2.2.
 
 .. list-table::
@@ -741,39 +755,39 @@ Section 2.2.
    * - Pin
      - Direction
      - Layer
-     - Lattice point (um)
+     - Lattice points (um)
    * - AP
      - input
-     - met1 track at y = 0.84
-     - (2.53, 0.85)
+     - li1 pad and met1
+     - (4.37, 1.19), (2.53, 0.51), (2.99, 0.51)
    * - AN
      - input
-     - li1 pad
-     - (0.23, 1.19)
+     - li1 pad and met1
+     - (0.23, 1.19), (0.23, 1.53)
    * - BP
      - input
-     - met1 track at y = 1.165
-     - (11.73, 1.19)
+     - li1 pad
+     - (23.23, 1.19)
    * - BN
      - input
-     - li1 pad
-     - (24.15, 1.53)
+     - li1 pad and met1
+     - (20.47, 1.19), (21.39, 1.19)
    * - HIN
      - input
-     - met1 track at y = 1.165
-     - (23.69, 1.19)
+     - li1 pad
+     - (13.57, 1.19)
    * - CP
      - output
      - li1
-     - (13.57, 0.51)
+     - (19.09, 0.51), (19.55, 0.51)
    * - HOUT
      - output
      - li1
-     - (1.61, 0.51)
+     - (7.59, 0.51), (8.05, 0.51)
    * - SN
      - output
      - li1
-     - (20.01, 2.21)
+     - (12.65, 0.51)
    * - VPWR, VGND
      - supply
      - met1 and li1 rails
@@ -809,7 +823,7 @@ table is in cells/RBA_X1/sizing.txt. It runs the study of Section 2.4 on
 every arc from the five inputs to the three outputs, with every output
 loaded alike, and forms the skew between SN and CP. As in CMP42_X1, the
 arcs that enter at a multiplexer's data came out fast on the rising output,
-here HIN to CP at 0.755 (tt_025C_1v80, 0.01 ns and 0.5 fF), and the study
+here BP to HOUT at 0.751 (tt_025C_1v80, 0.01 ns and 0.5 fF), and the study
 lengthens the nfets of the inverters that drive data (hinb, bpb, apb and
 bnbb) and widens those of the ab and bb inverters. The worst figures of each
 sizing are listed below.
@@ -822,57 +836,51 @@ sizing are listed below.
      - ss_100C_1v60 ratio
      - Skew, tt and ss
    * - 0.15 everywhere, 0.42
-     - 0.755 to 1.143
-     - 0.839 to 1.168
-     - 0.019, 0.014
+     - 0.751 to 1.196
+     - 0.820 to 1.212
+     - 0.018, 0.016
    * - HIN 0.25, 0.42
-     - 0.760 to 1.164
-     - 0.848 to 1.189
-     - 0.019, 0.014
+     - 0.751 to 1.218
+     - 0.838 to 1.235
+     - 0.022, 0.017
    * - HIN 0.25, 0.55
-     - 0.761 to 1.162
-     - 0.851 to 1.185
-     - 0.019, 0.004
+     - 0.752 to 1.215
+     - 0.841 to 1.229
+     - 0.022, 0.007
    * - HIN and BP 0.25, 0.42 (chosen)
-     - 0.835 to 1.165
-     - 0.857 to 1.190
-     - 0.019, 0.016
+     - 0.820 to 1.219
+     - 0.841 to 1.235
+     - 0.022, 0.017
    * - HIN, BP, AP and bnbb 0.25, 0.42
-     - 0.831 to 1.202
-     - 0.834 to 1.222
-     - 0.019, 0.012
+     - 0.792 to 1.260
+     - 0.821 to 1.267
+     - 0.019, 0.015
    * - HIN and BP 0.30, 0.42
-     - 0.867 to 1.178
-     - 0.867 to 1.209
-     - 0.024, 0.017
+     - 0.831 to 1.232
+     - 0.858 to 1.255
+     - 0.030, 0.017
 
-The chosen sizing is the one with the least input gate area within 0.03 of
-the best margin (+0.121). Its margin of +0.107 is set by the ratio of BP to
-HOUT at tt_025C_1v80 (0.835 at 0.06 ns and 0.5 fF). Its ratio meets the
-binding limits at both corners and lies inside the aim of 0.85 to 1.18
-except at those two ends (0.835 at tt, 1.190 at ss). The skew between SN
-and CP is at most 0.019, because both leave third-level multiplexers
-selected by t. The slowest delay at 0.06 ns and 5 fF is 466 ps at
-tt_025C_1v80 and 751 ps at ss_100C_1v60 (AP to SN), against 767 ps and
-1214 ps for the two mirror adders that the digit held before (Section 5.7).
-These are schematic figures.
+The chosen sizing has the best margin, +0.074, which is set by the ratio of
+AP to SN at ss_100C_1v60 (1.235 at 0.01 ns and 0.5 fF). Its ratio meets
+the binding limits at both corners but lies outside the aim of 0.85 to 1.18
+at both. The skew between SN and CP is at most 0.022, because both leave
+third-level multiplexers selected by t. The slowest delay at 0.06 ns and
+5 fF is 474 ps at tt_025C_1v80 and 760 ps at ss_100C_1v60 (AP to SN),
+against 767 ps and 1214 ps for the two mirror adders that the digit held
+before (Section 5.7). These are schematic figures.
 
 5.5 Layout
 ~~~~~~~~~~
 
-RBA_X1 is 54 sites wide (24.84 um), an area of 67.56 um², against 41 sites
-and 51.30 um² for two fa_1 and three inv_1, which is 1.32 times the kit
-reference and within the specification's limit of 56 sites. From left to
-right it holds the AN inverter, the first adder, the second adder and the BN
-inverter. Both adders are drawn by the shared procedure of
-cells/lib/mirror_adder.tcl, the second without its SUM inverter and with the
-one-finger CP inverter. anb runs on the first adder's CIN track, which is
-extended left to the AN inverter, and bnb on the second adder's A track,
-extended right to the BN inverter. s1 leaves the first adder's SUM link in
-li1 below the pfets and rises in met1 at that inverter's outer contact to the
-second adder's CIN track. AN and BN are li1 pins on their poly pads. BN
-reaches its lattice point at row 1.53, above the HIN track, and SN takes a
-tab at row 2.21 from the second sum link, above the pfet tracks.
+RBA_X1 is 56 sites wide (25.76 um), an area of 70.07 um², against 41 sites
+and 51.30 um² for two fa_1 and three inv_1, which is 1.37 times the kit
+reference and exactly the specification's limit of 56 sites. It is drawn by
+the procedure of CMP42_X1 with X1 = AP, X2 = anb, X3 = BP and X4 = bnb. The
+AN inverter sits at the left end with its own pad, and the bnbb inverter
+sits on the supply of the BN inverter at the right. The b, bb and bpb nets
+run on met2 straps as b, bb and x3b do in CMP42_X1 (16.22, 13.56 and
+16.15 um long). The nfet stacks of the a and b gates put AP and BN next to
+their outputs.
 
 5.6 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~

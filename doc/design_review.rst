@@ -6,7 +6,8 @@ architecture* and the four (R11 to R14) of its second part, *Review of the
 change to the fast compressor, characterisation start and readers*, and
 names the test or run that covers each, as *aplint and the arith cell
 library — architecture*, Section 10, requires. At this landing FA_X1,
-CMP42_X1, SRBA_X1P and RBA_X1 are drawn in Magic Tcl and taken through the
+SRBA_X1P and, on the fast 4:2 compressor structure, CMP42_X1 and RBA_X1
+are drawn in Magic Tcl and taken through the
 machine's ``signoff`` command (drc, abutment, lvs, pex, lef, original,
 their own benches, and logic, liberty and arcs on the Liberty of
 ``aplint characterise`` at tt_025C_1v80 and ss_100C_1v60), and aplint has
@@ -247,7 +248,11 @@ The findings, their fixes and their status are listed below.
        and outputs are still restored.
      - The redesign's schematic, and signoff's lvs check and its logic
        check at both corners, which drive every input vector.
-     - Open. The redesign on the fast structure is not built yet.
+     - Closed. CMP42_X1 and RBA_X1 are drawn on the structure of
+       Section 3.4, with ab and bb from inverters rather than a second
+       AOI22 gate (datasheet Section 3.3). Their schematics keep the
+       conditions of Section 3.3, and both cells pass signoff's lvs check and
+       its logic check at tt_025C_1v80 and ss_100C_1v60.
    * - R14. The energy walk of Section 8.1 cannot exist
      - Low
      - A walk in which every input toggles exactly once from every state

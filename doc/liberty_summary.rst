@@ -26,18 +26,18 @@
      - 0.0305, 0.0349, 0.0450
    * - CMP42_X1
      - tt_025C_1v80
-     - X1 11.08, X2 10.68, X3 7.80, X4 11.12, CIN 11.02
-     - 1082 (X2->SUM pos)
-     - 0.88 to 1.06
-     - 0.86 to 1.07
-     - 0.0174, 0.0197, 0.0234
+     - X1 5.21, X2 4.11, X3 4.43, X4 5.25, CIN 2.44
+     - 879 (X3->SUM neg)
+     - 0.85 to 1.22
+     - 0.84 to 1.24
+     - 0.0334, 0.0364, 0.0392
    * - CMP42_X1
      - ss_100C_1v60
-     - X1 10.91, X2 10.55, X3 7.72, X4 10.96, CIN 10.89
-     - 1760 (X2->SUM pos)
-     - 0.96 to 1.15
-     - 0.94 to 1.16
-     - 0.0610, 0.0697, 0.0900
+     - X1 5.14, X2 4.03, X3 4.35, X4 5.18, CIN 2.40
+     - 1395 (X3->SUM neg)
+     - 0.86 to 1.18
+     - 0.86 to 1.19
+     - 0.0747, 0.0908, 0.1090
    * - SRBA_X1P
      - tt_025C_1v80
      - A 6.35, B 7.89
@@ -54,15 +54,15 @@
      - 0.0200, 0.0284, 0.0363
    * - RBA_X1
      - tt_025C_1v80
-     - AP 11.12, AN 2.06, BP 11.02, BN 2.13, HIN 11.04
-     - 1115 (AN->SN pos)
-     - 0.94 to 1.16
-     - 0.89 to 1.18
-     - 0.0124, 0.0172, 0.0206
+     - AP 5.25, AN 4.50, BP 4.43, BN 5.08, HIN 2.44
+     - 904 (BP->SN neg)
+     - 0.84 to 1.19
+     - 0.83 to 1.23
+     - 0.0285, 0.0377, 0.0470
    * - RBA_X1
      - ss_100C_1v60
-     - AP 10.96, AN 2.02, BP 10.90, BN 2.09, HIN 10.92
-     - 1806 (AN->SN pos)
-     - 0.93 to 1.16
-     - 0.90 to 1.21
-     - 0.0624, 0.0726, 0.0943
+     - AP 5.18, AN 4.43, BP 4.34, BN 5.03, HIN 2.40
+     - 1476 (BP->SN neg)
+     - 0.87 to 1.17
+     - 0.86 to 1.20
+     - 0.0790, 0.0922, 0.1056

@@ -2,12 +2,13 @@
 * CMP42_X1.spice: fast 4:2 compressor, written by hand
 * ------------------------------------------------------------
 * Three exclusive-or levels: a and b from and-or-invert gates with their
-* complements from inverters, t from a transmission-gate multiplexer
-* selecting b or its complement by a, and the
-* outputs from multiplexers selected by t and a. Every pin drives only gates,
-* and every multiplexer output is restored by an inverter or by the one
-* multiplexer that it selects. Pass devices in series with a stage come
-* nearest its output for the later of their two inputs.
+* complements from inverters, t from a transmission-gate multiplexer that
+* selects b or its complement by a, and the outputs from multiplexers
+* selected by t and a. Every pin drives only gates, and every multiplexer
+* output is restored by an inverter or by the one multiplexer that it
+* selects. Series devices of a stack put the later input nearest the output,
+* except in the b gate, where x4b and X4 come nearest b so that the layout
+* keeps x4b beside the carryb multiplexer.
 
 .subckt CMP42_X1 X1 X2 X3 X4 CIN VGND VNB VPB VPWR CARRY COUT SUM
 
@@ -45,10 +46,10 @@ xp15 ab    a     VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 * ------------------------------------------------------------
 * first level: b = X3 ^ X4, and bb = !b from an inverter
 * ------------------------------------------------------------
-xn21 b     x3b   n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn22 n21   x4b   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn23 b     X3    n22   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn24 n22   X4    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn21 b     x4b   n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn22 n21   x3b   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn23 b     X4    n22   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn24 n22   X3    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xp21 p21   X3    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp22 p21   X4    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp23 b     x3b   p21   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15

@@ -6,7 +6,8 @@
 * inverters of AP and BP, so AN needs no restoring inverter. The third level
 * forms the sum itself, so its inverter drives SN. BN is restored by a
 * second inverter for the CP multiplexer's data, so every pin drives only
-* gates.
+* gates. The nfet stacks of the a and b gates put AP and BN next to their
+* outputs, which the layout's order of gates needs.
 
 .subckt RBA_X1 AP AN BP BN HIN VGND VNB VPB VPWR CP HOUT SN
 
@@ -33,8 +34,8 @@ xp7  bnbb   bnb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 * ------------------------------------------------------------
 xn11 a      apb   n11   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xn12 n11    AN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn13 a      anb   n12   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn14 n12    AP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn13 a      AP    n12   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn14 n12    anb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xp11 p11    AP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp12 p11    anb   VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 xp13 a      apb   p11   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
@@ -46,8 +47,8 @@ xp15 ab     a     VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 * ------------------------------------------------------------
 * first level: b = BP ^ bnb, and bb = !b from an inverter
 * ------------------------------------------------------------
-xn21 b      bpb   n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-xn22 n21    BN    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn21 b      BN    n21   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+xn22 n21    bpb   VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xn23 b      bnb   n22   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xn24 n22    BP    VGND  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 xp21 p21    BP    VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15

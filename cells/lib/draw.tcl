@@ -161,6 +161,72 @@ proc track {y xa xb} {
     hbar metal1 $y 0.14 $xa $xb
 }
 
+# an li1 hop over one gate in the n band, from a contact column to the next
+proc hop {xa xb {y 0.42}} {
+    rect locali [expr {min($xa, $xb) - 0.085}] [expr {$y - 0.085}] \
+                [expr {max($xa, $xb) + 0.085}] [expr {$y + 0.085}]
+}
+# a free li1 column in a diffusion gap, joining met1 rows
+proc riser {x y1 y2} {
+    vbar locali $x 0.17 $y1 $y2
+}
+proc jog {x y1 y2} {
+    vbar metal1 $x 0.14 [expr {min($y1, $y2) - 0.07}] [expr {max($y1, $y2) + 0.07}]
+}
+# via1 with the met1 and met2 parts of M1M2_PR, 0.32 along x and 0.26 across
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc strap {y xa xb} {
+    hbar metal2 $y 0.14 $xa $xb
+}
+
+# ------------------------------------------------------------
+# Transmission-gate multiplexer
+# ------------------------------------------------------------
+# n diffusion d0 | g0 | y | g1 | d1 and p diffusion the same, y a link and
+# each gate column one select net on both devices, so that a data net meets
+# the n contact at one end and the p contact at the other. Each pad moves
+# 0.1 um outward over its data column, the gates 0.24 um from both
+# contacts. n_ends drops an end's n contact where the n diffusion runs on
+# into a neighbour.
+proc tg_mux {name x0 {n_ends {1 1}}} {
+    upvar #0 $name c
+    global n_lo n_hi p_lo p_hi pad_y n_cut p_cuts
+    set c(d0) $x0
+    set c(g0) [after $c(d0) 0.24]
+    set c(y)  [after $c(g0) 0.24]
+    set c(g1) [after $c(y)  0.24]
+    set c(d1) [after $c(g1) 0.24]
+    set c(p0) [expr {$c(g0) - 0.1}]
+    set c(p1) [expr {$c(g1) + 0.1}]
+    diffusion n [expr {$c(d0) - 0.125}] $n_lo [expr {$c(d1) + 0.125}] $n_hi
+    diffusion p [expr {$c(d0) - 0.125}] $p_lo [expr {$c(d1) + 0.125}] $p_hi
+    foreach g {g0 g1} p {p0 p1} {
+        poly_column $c($g) [expr {$n_lo - 0.13}] [expr {$p_hi + 0.13}]
+        gates_on n $c($g) $n_lo $n_hi
+        gates_on p $c($g) $p_lo $p_hi
+        offset_pad $c($g) $c($p)
+    }
+    if {[lindex $n_ends 0]} { signal n $c(d0) $n_cut }
+    signal p $c(d0) $p_cuts
+    link     $c(y)  $n_cut $p_cuts
+    if {[lindex $n_ends 1]} { signal n $c(d1) $n_cut }
+    signal p $c(d1) $p_cuts
+}
+
+# poly pad at x on the pad row, joined to the gate column at gate
+proc offset_pad {gate x} {
+    global pad_y
+    poly_pad $x $pad_y
+    if {abs($x - $gate) > 1e-6} {
+        rect poly [expr {min($x, $gate) - 0.075}] [expr {$pad_y - 0.165}] \
+                  [expr {max($x, $gate) + 0.075}] [expr {$pad_y + 0.165}]
+    }
+}
+
 # ------------------------------------------------------------
 # Rails, wells and implants
 # ------------------------------------------------------------
