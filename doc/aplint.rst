@@ -480,11 +480,13 @@ are listed below.
      - When the input ramp has ended and every switched output is within
        5% of its rail. An energy run then goes on to twice that time.
    * - Side state
-     - Every stimulus of every input is run at the centre point (fourth
-       slew, fourth load) and at the centre slew and the heaviest load. For
-       each arc (output, input, sense, output edge) the slowest side state
-       at each of the two points is kept, and at every table point the
-       slower of the kept states gives the delay, slew and energy.
+     - Every stimulus of every input is run at four probe points: the
+       centre point (fourth slew, fourth load), the centre slew with the
+       heaviest load, and the slowest slew with the lightest and with the
+       heaviest load. For each arc (output, input, sense, output edge) the
+       slowest side state at each probe point is kept, and at every table
+       point the slowest of the kept states gives the delay, slew and
+       energy.
    * - Internal energy
      - the supply's energy less its leakage over the run and less
        C_load V V_out for each rising output, at the first, centre and
@@ -521,13 +523,12 @@ ends with a line ``end``.
 
 The figures below are those of ``make liberty`` for the four central cells
 at both corners. The first row is the run that wrote the committed
-Liberty, on the machine's 8 cores while other work shared them. The other
-two are the same step in ``.ci/run`` on a clean clone, once on 8 cores and
+Liberty, on the machine's 8 cores. It has 38 ngspice processes, each with
+one model load, 16,438 transients and 152 operating points. The other two
+rows are the same step in ``.ci/run`` on a clean clone of an earlier
+landing, whose CMP42_X1 and RBA_X1 were two mirror adders and whose side
+states were probed at two points (14,050 transients), once on 8 cores and
 once bound to 2 (``taskset -c 0,1``), where ``--jobs`` follows the cores.
-Both were of this landing's code before each Liberty file declared its
-driver waveform, which adds lines to the header and changes no run.
-Every run has 38 ngspice processes, each with one model load, 14,050
-transients and 152 operating points.
 
 .. list-table::
    :header-rows: 1
@@ -536,24 +537,26 @@ transients and 152 operating points.
      - Wall time
      - Summed process time
    * - ``make liberty``, 8 cores
-     - 761 s
-     - 5,521 s
-   * - ``.ci/run``, 8 cores
+     - 203 s
+     - 1,376 s
+   * - ``.ci/run``, 8 cores, earlier landing
      - 653 s
      - 4,756 s
-   * - ``.ci/run``, 2 cores
+   * - ``.ci/run``, 2 cores, earlier landing
      - 2,110 s
      - 4,215 s
 
-A model load takes 7 to 11 s of a process's time, so the 38 loads take
-about 7% of it, and a transient takes 0.4 to 0.6 s on the mean in the ss
-decks of CMP42_X1 and RBA_X1. The slowest side state at the heaviest load
-differs from the centre's at 66 of the 228 arcs over both corners (25 of
-CMP42_X1's 84 and 38 of RBA_X1's 84). Running both raises the transients
-from 11,092, in an earlier run of the same cells that kept only the
-centre's pick, to 14,050. With only the centre's pick, signoff's arcs check
-found four arcs of RBA_X1's SN whose slowest side state under a heavy load
-was 27% to 39% slower than the table.
+A model load takes 7 to 11 s of a process's time. The fast structure's
+transients are shorter than the mirror adders', so the run takes under a
+third of the earlier process time with more transients. Over both corners
+123 of the 228 arcs keep more than one side state: 13 of FA_X1's 36, 44 of
+CMP42_X1's 84 and 66 of RBA_X1's 84. With probes only at the centre point
+and at the centre slew with the heaviest load, signoff's arcs check found
+RBA_X1's AN to CP rise (negative sense) at ss_100C_1v60, 1.775 ns and
+0.5 fF, 14.1% slower from another side state than the table. The probes at
+the slowest slew were added for it. In the landing before that, probing the
+centre alone left four arcs of the mirror-adder RBA_X1's SN 27% to 39% too
+fast under a heavy load.
 
 7.5 RC extraction against C-only
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

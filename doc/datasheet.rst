@@ -514,11 +514,85 @@ abutment, lvs, pex, lef, original and rebuilt.
    * - Figure
      - Value
    * - CMP42_X1.area_um2
-     - 66.31
+     - 67.56
    * - CMP42_X1.wiring_fF (extracted wiring capacitance)
-     - 35.07
+     - 44.72
    * - cmp42_x1_area_to_kit
-     - 1.66
+     - 1.69
+
+3.7 The replaced two-mirror-adder version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until this landing the cell was two mirror adders of the FA_X1 circuit joined through s1, drawn by
+cells/lib/mirror_adder.tcl. That version is replaced, and its figures are
+kept below beside those of the fast structure. The schematic figures of the
+mirror adders come from the sizing study as it ran before the study moved
+onto ``aplint characterise`` (each arc's slowest side state at every point),
+and the extracted figures from the own bench of Section 6 at that landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mirror adders, tt
+     - Mirror adders, ss
+     - Fast structure, tt
+     - Fast structure, ss
+   * - Width (sites)
+     - 53
+     - 53
+     - 54
+     - 54
+   * - Devices (instances)
+     - 60 (60)
+     - 60 (60)
+     - 58 (61)
+     - 58 (61)
+   * - Schematic ratio
+     - 0.870 to 1.080
+     - 0.930 to 1.124
+     - 0.821 to 1.238
+     - 0.820 to 1.180
+   * - Schematic skew
+     - 0.438
+     - 0.448
+     - 0.292
+     - 0.322
+   * - Schematic slowest delay at 0.06 ns, 5 fF (ps)
+     - 725
+     - 1155
+     - 448
+     - 709
+   * - Extracted ratio
+     - 0.883 to 1.039
+     - 0.957 to 1.147
+     - 0.835 to 1.219
+     - 0.861 to 1.181
+   * - Extracted skew
+     - 0.405
+     - 0.378
+     - 0.279
+     - 0.323
+   * - Extracted delay_max (ps)
+     - 1078
+     - 1758
+     - 880
+     - 1405
+   * - delay_to_kit
+     - 1.01
+     - 0.95
+     - 0.83
+     - 0.76
+   * - Energy (fJ)
+     - 72.2
+     - 57.6
+     - 103.3
+     - 82.3
+   * - energy_to_kit
+     - 1.39
+     - 1.40
+     - 1.99
+     - 2.00
 
 4. SRBA_X1P simplified redundant-binary digit
 ---------------------------------------------
@@ -895,11 +969,85 @@ abutment, lvs, pex, lef, original and rebuilt.
    * - Figure
      - Value
    * - RBA_X1.area_um2
-     - 67.56
+     - 70.07
    * - RBA_X1.wiring_fF (extracted wiring capacitance)
-     - 35.77
+     - 46.39
    * - rba_x1_area_to_kit
-     - 1.32
+     - 1.37
+
+5.7 The replaced two-mirror-adder version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until this landing the cell was two mirror adders with AN and BN inverted at the inputs, drawn by
+cells/lib/mirror_adder.tcl. That version is replaced, and its figures are
+kept below beside those of the fast structure. The schematic figures of the
+mirror adders come from the sizing study as it ran before the study moved
+onto ``aplint characterise`` (each arc's slowest side state at every point),
+and the extracted figures from the own bench of Section 6 at that landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mirror adders, tt
+     - Mirror adders, ss
+     - Fast structure, tt
+     - Fast structure, ss
+   * - Width (sites)
+     - 54
+     - 54
+     - 56
+     - 56
+   * - Devices (instances)
+     - 60 (60)
+     - 60 (60)
+     - 60 (63)
+     - 60 (63)
+   * - Schematic ratio
+     - 0.924 to 1.173
+     - 0.897 to 1.227
+     - 0.820 to 1.219
+     - 0.841 to 1.235
+   * - Schematic skew
+     - 0.427
+     - 0.409
+     - 0.022
+     - 0.017
+   * - Schematic slowest delay at 0.06 ns, 5 fF (ps)
+     - 767
+     - 1214
+     - 474
+     - 760
+   * - Extracted ratio
+     - 0.971 to 1.169
+     - 0.931 to 1.160
+     - 0.837 to 1.194
+     - 0.867 to 1.177
+   * - Extracted skew
+     - 0.040
+     - 0.010
+     - 0.027
+     - 0.033
+   * - Extracted delay_max (ps)
+     - 1103
+     - 1766
+     - 905
+     - 1484
+   * - delay_to_kit
+     - 1.00
+     - 0.92
+     - 0.82
+     - 0.77
+   * - Energy (fJ)
+     - 70.4
+     - 56.1
+     - 105.7
+     - 84.4
+   * - energy_to_kit
+     - 1.11
+     - 1.11
+     - 1.66
+     - 1.67
 
 6. Bench figures after extraction
 ---------------------------------
@@ -1011,20 +1159,20 @@ reference is named beside each delay_to_kit.
      - 1.32
    * - CMP42_X1
      - tt_025C_1v80
-     - 0.883 to 1.039
-     - 0.405 (0.50)
-     - 1078, 1066
-     - 1.01 (s1 into CIN)
-     - 72.2, 52.0
-     - 1.39
+     - 0.835 to 1.219
+     - 0.279 (0.50)
+     - 880, 1066
+     - 0.83 (s1 into CIN)
+     - 103.3, 52.0
+     - 1.99
    * - CMP42_X1
      - ss_100C_1v60
-     - 0.957 to 1.147
-     - 0.378 (0.50)
-     - 1758, 1855
-     - 0.95 (s1 into CIN)
-     - 57.6, 41.2
-     - 1.40
+     - 0.861 to 1.181
+     - 0.323 (0.50)
+     - 1405, 1855
+     - 0.76 (s1 into CIN)
+     - 82.3, 41.2
+     - 2.00
    * - SRBA_X1P
      - tt_025C_1v80
      - 0.896 to 1.152
@@ -1043,47 +1191,46 @@ reference is named beside each delay_to_kit.
      - 1.08
    * - RBA_X1
      - tt_025C_1v80
-     - 0.971 to 1.169
-     - 0.040 (0.50)
-     - 1103, 1105
-     - 1.00 (anb and s1 into CIN)
-     - 70.4, 63.5
-     - 1.11
+     - 0.837 to 1.194
+     - 0.027 (0.50)
+     - 905, 1105
+     - 0.82 (anb and s1 into CIN)
+     - 105.7, 63.5
+     - 1.66
    * - RBA_X1
      - ss_100C_1v60
-     - 0.931 to 1.160
-     - 0.010 (0.50)
-     - 1766, 1918
-     - 0.92 (anb and s1 into CIN)
-     - 56.1, 50.4
-     - 1.11
+     - 0.867 to 1.177
+     - 0.033 (0.50)
+     - 1484, 1918
+     - 0.77 (anb and s1 into CIN)
+     - 84.4, 50.4
+     - 1.67
 
 The ratios of the kit references on the same benches run from 0.37 to 1.45
 (fa_1), 0.37 to 1.45 (two fa_1), 0.38 to 2.47 (xor2_1 and or2_1) and 0.40
-to 2.66 (two fa_1 and three inv_1) over both corners. Every arith cell lies
-inside the specification's aim of 0.85 to 1.18. FA_X1 is 11% to 19%
-faster than fa_1. CMP42_X1 and RBA_X1 match their references at tt (1.01
-and 1.00) and are 5% and 8% faster at ss, and SRBA_X1P is 13% to 20% slower
-than xor2_1 beside or2_1. Every cell draws more energy than its reference,
-8% to 11% more for SRBA_X1P and RBA_X1 and 31% to 40% more for FA_X1 and
-CMP42_X1, whose stage nfets carry the longer channel of Section 2.4. The
-skews of FA_X1 and CMP42_X1 meet their limits but not the aims of 0.30 and
-0.25. These misses of the stretch rows are printed by signoff and gate
-nothing.
+to 2.66 (two fa_1 and three inv_1) over both corners. FA_X1 and SRBA_X1P lie
+inside the specification's aim of 0.85 to 1.18, and CMP42_X1 and RBA_X1
+inside the binding 0.75 to 1.33 (their tt ratios reach 0.835 and 1.219).
+FA_X1 is 11% to 19% faster than fa_1. CMP42_X1 and RBA_X1 are 17% to 24%
+faster than their references, and SRBA_X1P is 13% to 20% slower than
+xor2_1 beside or2_1. Every cell draws more energy than its reference, 8% for
+SRBA_X1P, 31% for FA_X1, whose stage nfets carry the longer channel of
+Section 2.4, and 66% to 100% for RBA_X1 and CMP42_X1, whose inverters,
+multiplexers and long wires all switch on most steps of the walk. The skews
+of FA_X1 and CMP42_X1 meet their limits but not the aims of 0.30 and 0.25.
+These misses of the stretch rows are printed by signoff and gate nothing.
 
-Before this landing the references of CMP42_X1 and RBA_X1 fed s1 into the
-second fa_1's A, and the benches walked the other inputs in Gray-code
-order for each input in turn, with extra steps between. On those benches
-the references' slowest arcs were 79 ps (tt) and 135 ps (ss) longer for
-CMP42_X1 and 89 ps and 144 ps longer for RBA_X1, and delay_to_kit read
-0.93 and 0.88 for CMP42_X1 and 0.92 and 0.87 for RBA_X1. The change of
-walk alone moved the cells' own slowest arcs by up to 21 ps.
+The references of CMP42_X1 and RBA_X1 feed s1 of the first fa_1 into the
+second fa_1's CIN, and the benches walk every input up and down from every
+state of the others (Section 6.1).
 
-Extraction slows the cells and the references alike. FA_X1's slowest arc
+Extraction slows the cells more than the references. FA_X1's slowest arc
 (B falling at A CIN = 10, SUM rising) is 537 ps on the bench against 366 ps
-on the schematic in Section 2.4, and RBA_X1's slowest arc, AN to SN, is
-1103 ps against 767 ps, because SN is driven by the sum stage through the
-cell's own wiring.
+on the schematic in Section 2.4. CMP42_X1's slowest arcs, X3 to SUM and
+CARRY rising, are 880 ps against 448 ps for its slowest schematic arc at
+0.06 ns and 5 fF, because b, bb and x3b, which lie on that path, run on met2
+straps of 13 to 16 um and the cell holds 44.7 fF of wiring. RBA_X1's slowest
+arc is 905 ps against 474 ps.
 
 6.3 Checks of the bench figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1147,10 +1294,11 @@ checks simulate, with the kit's combined models, under the conditions of
 the aplint manual, Section 7.2. In short, each table has the kit's seven
 slews (20% to 80%) and seven loads of fa_1 at that corner, every arc starts
 from the settled state of its other inputs, delays run from 50% to 50%,
-and each arc takes at every point the slower of the side states that are
-slowest at the table's centre and at its heaviest load. The Verilog models
-under verilog/ are written from the typical file by ``aplint verilog``,
-with the centre point of each arc as its specify delay.
+and each arc takes at every point the slowest of the side states that are
+slowest at the table's centre, at the centre slew with its heaviest load,
+and at its slowest slew with its lightest and heaviest loads. The Verilog
+models under verilog/ are written from the typical file by
+``aplint verilog``, with the centre point of each arc as its specify delay.
 
 Internal energy is tabulated at the first, centre and last slew and load,
 as the whole cell's supply energy of the input edge beyond leakage and the

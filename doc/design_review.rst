@@ -234,8 +234,12 @@ The findings, their fixes and their status are listed below.
      - CMP42_X1 and RBA_X1 are judged in the kit study on area times
        delay_max and on energy, not on area alone.
      - The kit comparison study's table.
-     - Open. The redesign on the fast structure and the kit study are not
-       built yet.
+     - Open. The kit study is not built yet. The redesign is built:
+       CMP42_X1 is 54 sites (1.69 times two fa_1) and RBA_X1 56 sites
+       (1.37 times its reference). On the own benches of this landing their
+       area times delay_max is 1.39 (tt) and 1.28 (ss) times that of two
+       fa_1 for CMP42_X1 and 1.12 and 1.06 times that of the reference for
+       RBA_X1, and their energy 1.99 to 2.00 and 1.66 to 1.67 times.
    * - R13. The structure of Section 3.4 broke the conditions of
        Section 3.3
      - Medium

@@ -63,6 +63,6 @@
      - ss_100C_1v60
      - AP 5.18, AN 4.43, BP 4.34, BN 5.03, HIN 2.40
      - 1476 (BP->SN neg)
-     - 0.87 to 1.17
+     - 0.87 to 1.18
      - 0.86 to 1.20
      - 0.0790, 0.0922, 0.1056

@@ -224,13 +224,15 @@ fn the_deck_asks_for_every_measurement_that_the_reader_wants() {
     assert!(deck.contains("set num_threads=1"));
 
     // the inverter's two edges at the centre point, 0.1 ns and 10 fF, with
-    // energy, then at 0.1 ns and the heaviest load, 100 fF, on delay alone
-    assert_eq!(deck.matches("\ntran ").count(), 4);
+    // energy, then on delay alone at 0.1 ns and the heaviest load, 100 fF,
+    // and at the slowest slew, 1 ns, with 1 fF and with 100 fF
+    assert_eq!(deck.matches("\ntran ").count(), 8);
     assert_eq!(deck.matches("alter @vin_a[pwl] = [ 0 0 5e-11 0 2.1666666666666672e-10 1.8 1 1.8 ]").count(), 2, "{}", deck);
+    assert_eq!(deck.matches("alter cout_y = 1e-15").count(), 2);
     assert_eq!(deck.matches("alter cout_y = 1e-14").count(), 2);
-    assert_eq!(deck.matches("alter cout_y = 1e-13").count(), 2);
+    assert_eq!(deck.matches("alter cout_y = 1e-13").count(), 4);
     for name in ["time_end", "delay_y", "slew_y", "final_y"] {
-        assert_eq!(deck.matches(&format!("echo \"{} ", name)).count(), 4, "{}", name);
+        assert_eq!(deck.matches(&format!("echo \"{} ", name)).count(), 8, "{}", name);
     }
     for name in ["supply_start", "supply_end", "input_end"] {
         assert_eq!(deck.matches(&format!("echo \"{} ", name)).count(), 2, "{}", name);

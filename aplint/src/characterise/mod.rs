@@ -50,12 +50,12 @@ struct Work<'a> {
     ports: Vec<String>,
     area: Option<f64>,
     probe: Deck,
-    // runs at the centre point and at the heaviest load
-    probes: BTreeMap<Stimulus, Run>,
-    heavy: BTreeMap<Stimulus, Run>,
+    // the probe point of each point of the probe deck, and the runs at each
+    // probe point, the centre first
+    probe_of: Vec<usize>,
+    probes: Vec<BTreeMap<Stimulus, Run>>,
     leakage: BTreeMap<u32, f64>,
-    // the slowest side state of each arc at the centre, and at the heaviest
-    // load where that differs
+    // the slowest side state of each arc at every probe point, each once
     picked: BTreeMap<tables::Arc, Vec<Stimulus>>,
     decks: Vec<Deck>,
     // (stimulus, slew index, load index)
@@ -82,10 +82,6 @@ fn chosen<'a, T>(all: &'a [T], names: &[String], name: impl Fn(&T) -> &String, w
         .iter()
         .map(|n| all.iter().find(|item| name(item) == n).ok_or_else(|| InputError::new(path, format!("no {} {}", what, n))))
         .collect()
-}
-
-fn centre(corner: &Corner) -> (usize, usize) {
-    (corner.slews.len() / 2, corner.loads.len() / 2)
 }
 
 // Internal energy is tabulated at the first, centre and last index points of
@@ -169,23 +165,39 @@ fn read_leakage(folder: &Path, state: u32, corner: &Corner) -> Result<f64, Strin
 // ------------------------------------------------------------
 // Plans
 // ------------------------------------------------------------
-// Every stimulus at the centre point, then every stimulus at the centre
-// slew and the heaviest load, because the slowest side state of a weak
-// output stage under a heavy load need not be that of the centre.
-fn probe_deck(cell: &Cell, corner: &Corner) -> Deck {
-    let (i, j) = centre(corner);
-    let heaviest = corner.loads[corner.loads.len() - 1];
+// The side states are probed at the centre point, at the centre slew and
+// the heaviest load, and at the slowest slew with the lightest and the
+// heaviest load. A weak output stage under a heavy load, or an internal
+// threshold under a slow ramp, can make another side state the slowest
+// there than at the centre. Each entry is (slew index, load index).
+pub fn probe_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+    let centre = (slews / 2, loads / 2);
+    let mut points = vec![centre];
+    for point in [(centre.0, loads - 1), (slews - 1, 0), (slews - 1, loads - 1)] {
+        if !points.contains(&point) {
+            points.push(point);
+        }
+    }
+    points
+}
+
+// Every stimulus at each probe point; only the centre runs measure energy.
+fn probe_deck(cell: &Cell, corner: &Corner) -> (Deck, Vec<usize>) {
     let mut points = Vec::new();
-    for (load, energy, step) in [(corner.loads[j], true, Step::Fixed), (heaviest, false, Step::Coarse)] {
+    let mut probe_of = Vec::new();
+    for (probe, (i, j)) in probe_points(corner.slews.len(), corner.loads.len()).into_iter().enumerate() {
+        let (energy, step) = if probe == 0 { (true, Step::Fixed) } else { (false, Step::Coarse) };
         for pin in 0..cell.inputs.len() {
             for s in cell.stimuli(pin) {
                 if !cell.switched(&s).is_empty() {
-                    points.push(Point { stimulus: s, slew: corner.slews[i], load, energy, step });
+                    points.push(Point { stimulus: s, slew: corner.slews[i], load: corner.loads[j], energy, step });
+                    probe_of.push(probe);
                 }
             }
         }
     }
-    Deck { name: format!("{}/{}/probe", corner.name, cell.name), points, states: (0..1u32 << cell.inputs.len()).collect() }
+    let deck = Deck { name: format!("{}/{}/probe", corner.name, cell.name), points, states: (0..1u32 << cell.inputs.len()).collect() };
+    (deck, probe_of)
 }
 
 fn table_decks(cell: &Cell, corner: &Corner, picked: &BTreeMap<tables::Arc, Vec<Stimulus>>) -> Vec<Deck> {
@@ -233,21 +245,22 @@ fn read_probe(w: &mut Work, work: &Path) -> Result<(), String> {
     let dir = folder(work, &w.probe);
     let name = w.probe.name.clone();
     let context = |e: String| format!("deck {}: {}", name, e);
+    w.probes = vec![BTreeMap::new(); w.probe_of.iter().max().map_or(0, |m| m + 1)];
     for (index, point) in w.probe.points.iter().enumerate() {
         let run = read_point(&dir, index, w.cell, w.corner, point).map_err(context)?;
-        let runs = if point.energy { &mut w.probes } else { &mut w.heavy };
-        runs.insert(point.stimulus, run);
+        w.probes[w.probe_of[index]].insert(point.stimulus, run);
     }
     for &state in &w.probe.states {
         let value = read_leakage(&dir, state, w.corner).map_err(context)?;
         w.leakage.insert(state, value);
     }
     for (arc, stimuli) in arcs(w.cell) {
-        let (at_centre, _) = slowest(&arc, &stimuli, &w.probes).map_err(context)?;
-        let (at_heaviest, _) = slowest(&arc, &stimuli, &w.heavy).map_err(context)?;
-        let mut picks = vec![at_centre];
-        if at_heaviest != at_centre {
-            picks.push(at_heaviest);
+        let mut picks = Vec::new();
+        for runs in &w.probes {
+            let (pick, _) = slowest(&arc, &stimuli, runs).map_err(context)?;
+            if !picks.contains(&pick) {
+                picks.push(pick);
+            }
         }
         w.picked.insert(arc, picks);
     }
@@ -285,15 +298,16 @@ pub fn characterise(options: &Options) -> Input<Summary> {
             None => None,
         };
         for corner in &corners {
+            let (probe, probe_of) = probe_deck(cell, corner);
             works.push(Work {
                 cell,
                 corner,
                 netlist: netlist.clone(),
                 ports: ports.clone(),
                 area,
-                probe: probe_deck(cell, corner),
-                probes: BTreeMap::new(),
-                heavy: BTreeMap::new(),
+                probe,
+                probe_of,
+                probes: Vec::new(),
                 leakage: BTreeMap::new(),
                 picked: BTreeMap::new(),
                 decks: Vec::new(),
@@ -403,7 +417,7 @@ fn view(w: &Work) -> write::CellView {
     let inputs = (0..cell.inputs.len())
         .map(|pin| {
             let edge_mean = |edge: Edge| {
-                let values: Vec<f64> = w.probes.iter().filter(|(s, _)| s.pin == pin && s.edge == edge).filter_map(|(_, r)| r.capacitance).map(|c| c * 1e12).collect();
+                let values: Vec<f64> = w.probes[0].iter().filter(|(s, _)| s.pin == pin && s.edge == edge).filter_map(|(_, r)| r.capacitance).map(|c| c * 1e12).collect();
                 mean(&values)
             };
             write::InputPin { name: cell.inputs[pin].clone(), rise: edge_mean(Edge::Rise), fall: edge_mean(Edge::Fall) }
@@ -447,4 +461,21 @@ fn view(w: &Work) -> write::CellView {
 
     let leakage = w.leakage.iter().map(|(state, value)| (write::when(&cell.inputs, *state), *value)).collect();
     write::CellView { name: cell.name.clone(), area: w.area, leakage, inputs, outputs }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::probe_points;
+
+    #[test]
+    fn probes_on_the_kit_grid() {
+        assert_eq!(probe_points(7, 7), vec![(3, 3), (3, 6), (6, 0), (6, 6)]);
+    }
+
+    // the sizing study's grid: the slowest slew is the centre slew
+    #[test]
+    fn probes_on_a_small_grid_are_each_taken_once() {
+        assert_eq!(probe_points(2, 3), vec![(1, 1), (1, 2), (1, 0)]);
+        assert_eq!(probe_points(1, 1), vec![(0, 0)]);
+    }
 }
