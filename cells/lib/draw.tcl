@@ -21,6 +21,24 @@ set row(hvtp_hi)     2.72
 set row(npc_lo)      0.975
 set row(npc_hi)      1.345
 
+# ------------------------------------------------------------
+# Vertical plan of the cell bodies (um)
+# ------------------------------------------------------------
+# nfet 0.42 in the stages and 0.55 in the output inverters; pfet 1.0 in the
+# stages and two fingers of 0.84 in the output inverters
+set n_lo       0.235
+set n_hi       0.655
+set n_hi_inv   0.785
+set p_lo       1.485
+set p_lo_inv   1.645
+set p_hi       2.485
+set pad_y      1.16
+
+# diffusion contact rows
+set n_cut      0.42
+set n_cuts_inv {0.51}
+set p_cuts     {1.91 2.25}
+
 # Magic's internal unit is one manufacturing grid step.
 proc iu {um} {
     return [expr {int(round($um / 0.005))}]

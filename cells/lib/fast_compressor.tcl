@@ -2,22 +2,6 @@
 # fast_compressor.tcl: fast 4:2 compressor body
 # ------------------------------------------------------------
 
-# ------------------------------------------------------------
-# Vertical plan (um)
-# ------------------------------------------------------------
-# nfet 0.42 in the gates and multiplexers and 0.55 in the output inverters;
-# pfet 1.0, or two fingers of 0.84 in the output inverters
-set n_lo       0.235
-set n_hi       0.655
-set n_hi_inv   0.785
-set p_lo       1.485
-set p_lo_inv   1.645
-set p_hi       2.485
-set pad_y      1.16
-set n_cut      0.42
-set n_cuts_inv {0.51}
-set p_cuts     {1.91 2.25}
-
 # met1 rows
 set r(0) 0.495
 set r(1) 0.84

@@ -2,24 +2,6 @@
 # mirror_adder.tcl: mirror full adder body
 # ------------------------------------------------------------
 
-# ------------------------------------------------------------
-# Vertical plan (um)
-# ------------------------------------------------------------
-# nfet 0.42 in the mirror stages and 0.55 in the inverters; pfet 1.0 in the
-# mirror stages and two fingers of 0.84 in the inverters
-set n_lo      0.235
-set n_hi      0.655
-set n_hi_inv  0.785
-set p_lo      1.485
-set p_lo_inv  1.645
-set p_hi      2.485
-set pad_y     1.16
-
-# diffusion contact rows
-set n_cut     0.42
-set n_cuts_inv {0.51}
-set p_cuts    {1.91 2.25}
-
 # met1 tracks: inner links, the three inputs, inner links
 set m_n       0.495
 set m_a       0.84
