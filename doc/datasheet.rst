@@ -461,7 +461,7 @@ sizing are listed below.
      - 0.813 to 1.262
      - 0.292, 0.323
    * - CIN and X3 0.30, 0.42
-     - 0.831 to 1.270
+     - 0.835 to 1.270
      - 0.837 to 1.228
      - 0.329, 0.364
 
@@ -495,9 +495,9 @@ rows of the cell for its gate inputs, the AOI22 output, the pull-up node and
 the ab or bb exit, and the middle carries a, ab, t, tb, x1b, cinb, cinbb
 and x4b on the same rows. Three nets have no free row between their sides
 and run on horizontal met2 straps, which the LEF covers with a met2
-obstruction. They are b (at y = 0.14 um over the ground rail, 15.75 um
-long), bb (at 2.21 um, 13.04 um) and x3b (at 1.86 um, 15.68 um). No strap
-lies over a pin's lattice point. The series order of the b gate's two
+obstruction. They are b (at y = 0.14 um over the ground rail, 15.8 um long
+with its vias), bb (at 2.21 um, 13.0 um) and x3b (at 1.86 um, 15.7 um). No
+strap lies over a pin's lattice point. The series order of the b gate's two
 nfet stacks puts x4b and X4 next to b, so that x4b stays beside the carryb
 multiplexer.
 
@@ -952,8 +952,8 @@ reference and exactly the specification's limit of 56 sites. It is drawn by
 the procedure of CMP42_X1 with X1 = AP, X2 = anb, X3 = BP and X4 = bnb. The
 AN inverter sits at the left end with its own pad, and the bnbb inverter
 sits on the supply of the BN inverter at the right. The b, bb and bpb nets
-run on met2 straps as b, bb and x3b do in CMP42_X1 (16.22, 13.56 and
-16.15 um long). The nfet stacks of the a and b gates put AP and BN next to
+run on met2 straps as b, bb and x3b do in CMP42_X1 (16.3, 13.6 and 16.2 um
+long with their vias). The nfet stacks of the a and b gates put AP and BN next to
 their outputs.
 
 5.6 Sign-off figures
