@@ -523,10 +523,11 @@ ends with a line ``end``.
 
 The figures below are those of ``make liberty`` for the four central cells
 at both corners. The first row is the run that wrote the committed
-Liberty, on the machine's 8 cores. It has 38 ngspice processes, each with
-one model load, 16,438 transients and 152 operating points. The other two
-rows are the same step in ``.ci/run`` on a clean clone of an earlier
-landing, whose CMP42_X1 and RBA_X1 were two mirror adders and whose side
+Liberty, on the machine's 8 cores, and the second the same step in
+``.ci/run`` on a clean clone of this landing. Both have 38 ngspice
+processes, each with one model load, 16,438 transients and 152 operating
+points. The last two rows are the same step in ``.ci/run`` on a clean clone
+of an earlier landing, whose CMP42_X1 and RBA_X1 were two mirror adders and whose side
 states were probed at two points (14,050 transients), once on 8 cores and
 once bound to 2 (``taskset -c 0,1``), where ``--jobs`` follows the cores.
 
@@ -539,6 +540,9 @@ once bound to 2 (``taskset -c 0,1``), where ``--jobs`` follows the cores.
    * - ``make liberty``, 8 cores
      - 203 s
      - 1,376 s
+   * - ``.ci/run``, 8 cores, this landing
+     - 225 s
+     - 1,576 s
    * - ``.ci/run``, 8 cores, earlier landing
      - 653 s
      - 4,756 s

@@ -277,39 +277,46 @@ CI budget
 ---------
 
 The table below replaces the estimates of the architecture's budget with
-the times of ``.ci/run`` on a clean clone with an empty HOME, once on the
-machine's 8 cores and once bound to 2 cores with ``taskset -c 0,1``. Both
-runs were of this landing's code before each Liberty file declared its
-driver waveform, which adds lines to the header and changes no run. The
-block and its kit-only twin are not built yet.
+the times of ``.ci/run`` on a clean clone with an empty HOME. The first
+column is this landing's run on the machine's 8 cores (commit c1de896). The
+other two are of the landing that added characterisation (commit b571576),
+whose CMP42_X1 and RBA_X1 were two mirror adders, once on 8 cores and once
+bound to 2 cores with ``taskset -c 0,1``. This landing was not timed on 2
+cores. The block and its kit-only twin are not built yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 8 cores
-     - 2 cores
+     - 8 cores, this landing
+     - 8 cores, b571576
+     - 2 cores, b571576
      - Estimate (8 and 2 cores)
    * - ``make all``: cargo build, the four drawn cells in Magic with their
        LEF and extraction, characterisation, Verilog, bench decks and
        aplint on the library
+     - 245 s
      - 730 s
      - 2,260 s
      - 15 and 49 min
    * - of which characterisation, two corners
+     - 225 s
      - 653 s
      - 2,110 s
      - 10 and 40 min
    * - ``make check``: models, cargo and Python tests, the two kit lists
        and ``signoff run`` whole
+     - 111 s
      - 319 s
      - 689 s
      - 17 and 34 min
    * - The block and its kit-only twin
      - not built
      - not built
+     - not built
      - 8 and 20 min
    * - Whole ``.ci/run``
+     - 356 s (5.9 min)
      - 1,049 s (17.5 min)
      - 2,949 s (49.1 min)
      - 40 and 103 min

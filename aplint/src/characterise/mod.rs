@@ -170,7 +170,7 @@ fn read_leakage(folder: &Path, state: u32, corner: &Corner) -> Result<f64, Strin
 // heaviest load. A weak output stage under a heavy load, or an internal
 // threshold under a slow ramp, can make another side state the slowest
 // there than at the centre. Each entry is (slew index, load index).
-pub fn probe_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+fn probe_points(slews: usize, loads: usize) -> Vec<(usize, usize)> {
     let centre = (slews / 2, loads / 2);
     let mut points = vec![centre];
     for point in [(centre.0, loads - 1), (slews - 1, 0), (slews - 1, loads - 1)] {
