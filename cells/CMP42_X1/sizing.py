@@ -24,20 +24,7 @@ PLANS    = {"base":          ({}, 0.42),
             "all25":         ({"CIN": 0.25, "X3": 0.25, "X1": 0.25, "X4": 0.25}, 0.42),
             "cin30_x3_30":   ({"CIN": 0.30, "X3": 0.30}, 0.42)}
 
-
-def sizes(lengths, width):
-    found = {device: {"l": lengths.get(pin, 0.15)} for pin, device in INVERTER.items()}
-    found.update({device: {"w": width} for device in SELECT})
-    return found
-
-
-CANDIDATES = {name: sizes(*plan) for name, plan in PLANS.items()}
-
-
-def describe(name):
-    lengths, width = PLANS[name]
-    text = ", ".join(f"{pin} {lengths.get(pin, 0.15):.2f}" for pin in INVERTER)
-    return f"inverter nfet L {text}, ab and bb inverter nfet W {width:.2f}"
+CANDIDATES, describe = study.inverter_plans(INVERTER, SELECT, PLANS)
 
 
 if __name__ == "__main__":

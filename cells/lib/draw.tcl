@@ -111,6 +111,17 @@ proc gates_on {kind x y1 y2 {l 0.15}} {
     gate $kind [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# Poly column over both diffusion bands with a gate on each, the nfet of
+# length ln; n_top and p_bottom set a band edge other than the stages'
+proc full_gate {x {ln 0.15} {n_top ""} {p_bottom ""}} {
+    global n_lo n_hi p_lo p_hi
+    if {$n_top eq ""} { set n_top $n_hi }
+    if {$p_bottom eq ""} { set p_bottom $p_lo }
+    poly_column $x [expr {$n_lo - 0.13}] [expr {$p_hi + 0.13}]
+    gates_on n $x $n_lo $n_top $ln
+    gates_on p $x $p_bottom $p_hi
+}
+
 # Diffusion contacts stacked in a column
 proc diffusion_contacts {kind x ys} {
     set layer [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
@@ -223,9 +234,7 @@ proc tg_mux {name x0 {n_ends {1 1}}} {
     diffusion n [expr {$c(d0) - 0.125}] $n_lo [expr {$c(d1) + 0.125}] $n_hi
     diffusion p [expr {$c(d0) - 0.125}] $p_lo [expr {$c(d1) + 0.125}] $p_hi
     foreach g {g0 g1} p {p0 p1} {
-        poly_column $c($g) [expr {$n_lo - 0.13}] [expr {$p_hi + 0.13}]
-        gates_on n $c($g) $n_lo $n_hi
-        gates_on p $c($g) $p_lo $p_hi
+        full_gate $c($g)
         offset_pad $c($g) $c($p)
     }
     if {[lindex $n_ends 0]} { signal n $c(d0) $n_cut }

@@ -39,15 +39,6 @@ proc pad_li_aside {x row mx} {
     landing $mx $r($row)
 }
 
-proc full_gate {x {ln 0.15} {n_top ""} {p_bottom ""}} {
-    global n_lo n_hi p_lo p_hi
-    if {$n_top eq ""} { set n_top $n_hi }
-    if {$p_bottom eq ""} { set p_bottom $p_lo }
-    poly_column $x [expr {$n_lo - 0.13}] [expr {$p_hi + 0.13}]
-    gates_on n $x $n_lo $n_top $ln
-    gates_on p $x $p_bottom $p_hi
-}
-
 # ------------------------------------------------------------
 # AOI22 half
 # ------------------------------------------------------------
@@ -169,9 +160,7 @@ proc output_inverter {name x0 side {wide 0}} {
         diffusion n [expr {$c(k) - 0.125}] $n_lo [expr {$c(s) + 0.125}] $n_hi_inv
     }
     diffusion p [expr {$lo - 0.125}] $p_lo_inv [expr {$hi + 0.125}] $p_hi
-    poly_column $c(g) [expr {$n_lo - 0.13}] [expr {$p_hi + 0.13}]
-    gates_on n $c(g) $n_lo $n_hi_inv
-    gates_on p $c(g) $p_lo_inv $p_hi
+    full_gate $c(g) 0.15 $n_hi_inv $p_lo_inv
     poly_column $c(g2) 0.995 [expr {$p_hi + 0.13}]
     gates_on p $c(g2) $p_lo_inv $p_hi
     fork {*}[lsort -real [list $c(g) $c(g2)]]

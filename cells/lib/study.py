@@ -64,6 +64,25 @@ def sized(text, sizes):
     return "\n".join(lines)
 
 
+def inverter_plans(inverters, selects, plans):
+    """Candidates and their description from {name: ({pin: nfet L}, W)}.
+
+    inverters maps a pin to the nfet of the inverter that drives its data,
+    whose length is 0.15 um unless the plan gives one, and W is the nfet
+    width of the select complement inverters named in selects."""
+    def sizes(lengths, width):
+        found = {device: {"l": lengths.get(pin, 0.15)} for pin, device in inverters.items()}
+        found.update({device: {"w": width} for device in selects})
+        return found
+
+    def describe(name):
+        lengths, width = plans[name]
+        text = ", ".join(f"{pin} {lengths.get(pin, 0.15):.2f}" for pin in inverters)
+        return f"inverter nfet L {text}, ab and bb inverter nfet W {width:.2f}"
+
+    return {name: sizes(*plan) for name, plan in plans.items()}, describe
+
+
 def gate_area(cell, text):
     """Gate area W*L (um2) on each input pin, a proxy for its capacitance."""
     area = dict.fromkeys(cell.inputs, 0.0)
