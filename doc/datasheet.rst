@@ -1127,8 +1127,10 @@ benches/figures.py forms the figures below for both circuits.
 The figures below are those of ``signoff run signoff/arith.toml``
 (signoff 1.6c) on the layouts and decks of this landing. Every binding row
 of the specification (ratio within 0.75 to 1.33 and skew within the limit
-of Section 6.3) is met by the four cells at both corners. The join of the
-reference is named beside each delay_to_kit.
+of Section 6.3) is met by the four cells at both corners. At the third
+corner, ff_n40C_1v95, which is not characterised yet, FA_X1 and SRBA_X1P
+fall outside the ratio window of 0.75 to 1.33. The join of the reference is
+named beside each delay_to_kit.
 
 .. list-table::
    :header-rows: 1
@@ -1325,13 +1327,13 @@ holds every table point whose input slew is at most 0.06 ns, at every load
 .. include:: liberty_summary.rst
 
 Every ratio in the balance region lies within the specification's 0.75 to
-1.33, and within its aim of 0.85 to 1.18 but for SRBA_X1P at tt (1.21) and
-RBA_X1 at tt and ss (1.181 and 1.21). The inputs of FA_X1,
-CMP42_X1 and RBA_X1 load a driver with 7.7 to 11.1 fF, against 4.5 to 6.7
-fF on the inputs of the kit's fa_1, because their stage nfets take the
-longer channel of Section 2.4. AN and BN of RBA_X1 drive one inverter each
-and load 2.0 to 2.1 fF. The mean leakage of FA_X1 at tt, 9.9 pW, is near
-the kit's 7.3 pW for fa_1.
+1.33, and within its aim of 0.85 to 1.18 for FA_X1 at both corners and
+SRBA_X1P at ss_100C_1v60. CMP42_X1 and RBA_X1 at both corners and SRBA_X1P
+at tt_025C_1v80 lie outside the aim, as the table shows. The inputs of
+FA_X1 load a driver with 7.7 to 11.1 fF, against 4.5 to 6.7 fF on the
+inputs of the kit's fa_1, because its stage nfets take the longer channel
+of Section 2.4. The inputs of CMP42_X1 and RBA_X1 load 2.4 to 5.3 fF. The
+mean leakage of FA_X1 at tt, 9.9 pW, is near the kit's 7.3 pW for fa_1.
 
 7.3 Checks of the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~
